@@ -1,0 +1,32 @@
+* BAW resonator with bumps
+.subckt falrin_resonator res res_gnd vss params: astart=10m cload=1.1p
+.param c0=1.5p cm=82.26f lm=68.79n rm=0.9145
+.param vkick={astart*(c0 + cload)/cm}
+
+* flip-chip bumps
+lbump1 res b1 50p
+rbump1 b1 top 0.1
+cbump1 res vss 30f
+lbump2 res_gnd b2 50p
+rbump2 b2 bot 0.1
+cbump2 res_gnd vss 30f
+
+* Butterworth-Van Dyke model
+c0 top bot {c0}
+vkick top m0 pwl(0 0 5p {vkick})
+cm m0 m1 {cm}
+lm m1 m2 {lm}
+rm m2 bot {rm}
+.ends
+
+* static arm only, for the core's spurious modes
+.subckt falrin_resonator_static res res_gnd vss top bot params: kick=50m
+lbump1 res b1 50p
+rbump1 b1 top 0.1
+cbump1 res vss 30f
+lbump2 res_gnd b2 50p
+rbump2 b2 bot 0.1
+cbump2 res_gnd vss 30f
+vkick top k0 pwl(0 0 5p {kick} 10p 0)
+c0 k0 bot 1.5p
+.ends

@@ -1,0 +1,49 @@
+* Falrin bias reference
+.subckt falrin_ref vdd vss en enb nbias ncas pbias vgcore
+
+* set the unit current
+XMN1 a1 nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ nbias diode, 10 uA at gm/ID 13
+XMNC1 nbias ncas a1 vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ low-voltage cascode, gives MN1 the same Vds as the core tail
+XMN2 b1 nbias s2 vss sg13_lv_nmos w=32u l=1u ng=8 ad={32u*0.19u} as={32u*0.21u} pd={32u+8*0.38u} ps={32u+8*0.38u} $ K = 8, gm/ID 24, loop gain near -8 dB
+XMNC2 pbias ncas b1 vss sg13_lv_nmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ long cascode because its drain follows vdd
+XRS s2 vss vss rppd w=1u l=43u $ 11 kOhm, drops the 0.1 V Vgs difference at 10 uA
+XMP1 p1 pbias vdd vdd sg13_lv_pmos w=8u l=1u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ pbias diode, 10 uA at gm/ID 10
+XMPC1 pbias pcas p1 vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ low-voltage cascode
+XMP2 p2 pbias vdd vdd sg13_lv_pmos w=8u l=1u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ 1:1 mirror
+XMPC2 nbias pcas p2 vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ holds MP2 at MP1's Vds, so vdd moves the current by about 2 %/V
+
+* bias the NMOS cascodes
+XMP3 p3 pbias vdd vdd sg13_lv_pmos w=8u l=1u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ unit source
+XMPC3 ncas pcas p3 vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ cascode
+XMNR ncas ncas c1 vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ replica of a unit cascode with the same body bias
+XRC c1 vss vss rppd w=0.5u l=36u $ 19 kOhm, unit sinks get 0.15 V of Vds at slow_cold and 0.26 V at fast_hot
+
+* bias the PMOS cascodes
+XRP vdd p4 vss rppd w=0.5u l=38u $ 20 kOhm, 0.22 V across each PMOS mirror device
+XMPR pcas pcas p4 vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ replica of the PMOS cascodes
+XMN5 pcas nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit sink
+
+* copy the core's gate bias
+XMN7 w1 nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit sink
+XMNC7 pwide ncas w1 vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ unit cascode
+XMPW pwide pwide vdd vdd sg13_lv_pmos w=64u l=2u ng=8 ad={64u*0.19u} as={64u*0.21u} pd={64u+8*0.38u} ps={64u+8*0.38u} $ wide diode, gm/ID 17
+XMP6 vgcore pwide vdd vdd sg13_lv_pmos w=128u l=2u ng=16 ad={128u*0.19u} as={128u*0.21u} pd={128u+16*0.38u} ps={128u+16*0.38u} $ two units in weak inversion, saturated with the 0.15 V left above vgcore at 1.08 V
+XMR vgcore vgcore g1 vss sg13_lv_nmos w=3.5u l=0.13u ad={3.5u*0.29u} as={3.5u*0.29u} pd={3.5u+0.58u} ps={3.5u+0.58u} $ replica of M1, 5.7 uA/um at gm/ID 15
+XRG g1 vss vss rppd w=0.5u l=34u $ 18 kOhm, 0.34 V in place of the core's source
+
+* kick the loop out of its zero-current state
+* The followers stop injecting as nbias and ncas rise, and MSR then pulls start low. No path is left
+* conducting once the loop runs, and MSC opens the injectors' supply in power-down.
+XMSC cut enb vdd vdd sg13_lv_pmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={1u+0.58u} ps={1u+0.58u} $ cut-off
+XMSN cut start nbias vss sg13_lv_nmos w=0.3u l=2u ad={0.3u*0.29u} as={0.3u*0.29u} pd={0.3u+0.58u} ps={0.3u+0.58u} $ follower into the diode, tens of uA at most
+XMSK cut start ncas vss sg13_lv_nmos w=0.3u l=2u ad={0.3u*0.29u} as={0.3u*0.29u} pd={0.3u+0.58u} ps={0.3u+0.58u} $ follower into the cascode bias, which the loop needs before it can conduct
+XMSP start en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={0.5u+0.58u} ps={0.5u+0.58u} $ arms the injectors in power-down
+XCS start vdd cap_cmim w=8u l=8u $ 0.1 pF, keeps start at vdd through a supply ramp
+XMSR start nbias vss vss sg13_lv_nmos w=1u l=1u ad={1u*0.29u} as={1u*0.29u} pd={1u+0.58u} ps={1u+0.58u} $ quarter unit, disarms the injectors
+
+* add route loads
+XCW1 nbias vss cparasitic c=40f $ tail, detector and clamp taps
+XCW2 ncas vss cparasitic c=20f $ core cascode
+XCW3 pbias vss cparasitic c=30f $ buffer and detector sources
+XCW4 vgcore vss cparasitic c=20f $ core gate bias resistor
+.ends

@@ -1,0 +1,1 @@
+"""Falrin measurement code."""

@@ -1,0 +1,22 @@
+export DESIGN_NAME = falrin_seq
+export DESIGN_NICKNAME = falrin_seq
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(FALRIN_ROOT)/rtl/falrin_seq.sv
+export SDC_FILE = $(FALRIN_ROOT)/flow/falrin_seq.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Time both Liberty corners
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+# Floorplan a small block
+export CORE_UTILIZATION = 20
+export PLACE_DENSITY = 0.6
+
+# Keep the clock tree within the fanout limit of 8
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+export USE_FILL = 1
