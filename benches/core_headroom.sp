@@ -65,7 +65,7 @@ foreach supply 1.08 1.2 1.32
     let least = point_least
   end
 end
-let slope = (amplitudes[2] - amplitudes[0]) / 0.24
+let slope = abs(amplitudes[2] - amplitudes[0]) / 0.24
 echo "sat_margin_min_mv = $&least"
 echo "amp_slope_v_per_v = $&slope"
 shell python3 $ROOT/falrin/cputime.py

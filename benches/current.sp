@@ -15,7 +15,7 @@ vpd pdsrc 0 0
 
 .include $ROOT/benches/macro.inc
 
-.save v(clk_ready) v(clk_out) v(vdd) i(vsupply)
+.save v(res) v(clk_ready) v(clk_out) v(vdd) i(vsupply)
 .tran 10p 200n 0 12p
 
 .control
@@ -29,6 +29,11 @@ let idd_ma = -idd * 1000
 let t_ready_ns = t_ready * 1e9
 echo "t_ready_ns = $&t_ready_ns"
 echo "idd_ma = $&idd_ma"
+
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata current.txt v(res)
 shell python3 $ROOT/falrin/cputime.py
 .endc
 .end

@@ -19,10 +19,11 @@ vpd pdsrc 0 pwl(0 0 1 0)
 .tran 10p 3u 0 12p
 
 .control
-* Five points run one after another in a single transient, each a wake
-* from power-down, because the Icarus sequencer cannot be restarted by
-* reset. pd rises at an offset from the predicted clk_en rise, stays high
-* until pd_a has risen and 10 ns more, and is then released.
+* The five points run one after another in a single transient, because the
+* Icarus sequencer cannot be restarted by reset. The first opens from the
+* start and each later one after a wake from power-down. pd rises at an
+* offset from the predicted clk_en rise, stays high until 10 ns after pd_a
+* has risen, and is then released.
 let half = @vsupply[dc] / 2
 let level = 2 * half
 let offsets = vector(5) * 0.45e-9 - 0.6e-9
@@ -50,7 +51,7 @@ while point < points
   end
   let last = length(time) - 1
   if v(amp_ok)[last] < half
-    echo "ERROR: amp_ok did not rise within 1 us of release $&point"
+    echo "ERROR: amp_ok did not rise within 1 us before point $&number"
     quit 1
   end
   let t_amp_ok = time[last]

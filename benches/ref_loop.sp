@@ -63,5 +63,6 @@ let peak_db = vecmax(gain_db)
 let dc_db = gain_db[0]
 echo "loop_gain_dc_db = $&dc_db"
 echo "loop_gain_db = $&peak_db"
+shell python3 $ROOT/falrin/cputime.py
 .endc
 .end

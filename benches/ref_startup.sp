@@ -94,5 +94,6 @@ echo "t_pd_release_ns = $&t_pd_ns"
 echo "t_supply_ramp_ns = $&t_ramp_ns"
 echo "unit_current_ua = $&unit_ua"
 echo "t_start_ns = $&t_start_ns"
+shell python3 $ROOT/falrin/cputime.py
 .endc
 .end

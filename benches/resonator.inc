@@ -1,7 +1,8 @@
 * BAW resonator with bumps
 .subckt falrin_resonator res res_gnd vss params: astart=10m cload=1.1p
 .param c0=1.5p cm=82.26f lm=68.79n rm=0.9145
-.param vkick={astart*(c0 + cload)/cm}
+* the step divides between Cm and the capacitance it meets, so Cm is counted in the sum
+.param vkick={astart*(c0 + cload + cm)/cm}
 
 * flip-chip bumps
 lbump1 res b1 50p

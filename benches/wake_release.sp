@@ -15,11 +15,13 @@ vpd pdsrc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 
 .include $ROOT/benches/macro.inc
 
-* hold pd_a high through the operating point
+* hold pd_a high and vddf low through the operating point
 * The sequencer's outputs only update once the transient starts, so without
 * this the operating point is the running state with vddf charged. pd_a
 * still dips for about 50 ps at the start, before the sequencer drives it.
-.ic v(pd_a)={vdd}
+* vddf is held at 0 V as after a long power-down, because the operating
+* point does not converge at slow_cold with the gate on a floating rail.
+.ic v(pd_a)={vdd} v(xana.vddf)=0
 
 .save v(res) v(clk_out) v(clk_ready) v(amp_ok) v(vdd) v(xana.vddf) v(pdsrc) i(l.xres.lm)
 .tran 10p 2u 0 12p

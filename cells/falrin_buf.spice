@@ -2,14 +2,16 @@
 .subckt falrin_buf vdd vss vddf res pbias clk_int
 
 * coupling from the resonator
-XCC res in cap_cmim w=7u l=7u $ 74 fF against about 35 fF at the gate, 0.1 V there for 0.15 V at res
+XCC res in cap_cmim w=7u l=7u $ 74 fF against about 35 fF at the gate, 0.12 V there for 0.15 V at res, 15 fF seen at res
 XCW1 in vss cparasitic c=2f $ gate route
 
 * first stage on vdd, 160 uA
+* The limiter caps the pull-down at 1.75 times the pull-up, so both edges of st1 slew alike at
+* large amplitude and the duty holds from 0.15 to 0.6 V at res.
 XMS ncs pbias vdd vdd sg13_lv_pmos w=128u l=1u ng=16 ad={128u*0.19u} as={128u*0.21u} pd={128u+16*0.38u} ps={128u+16*0.38u} $ 16 units from pbias, gm/ID 10
 XMC st1 vss ncs vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad={16u*0.19u} as={16u*0.21u} pd={16u+4*0.38u} ps={16u+4*0.38u} $ grounded-gate cascode hides the 60 fF of the source from st1, 10 uA/um
 XMN st1 in s1 vss sg13_lv_nmos w=8u l=0.13u ng=4 ad={8u*0.19u} as={8u*0.21u} pd={8u+4*0.38u} ps={8u+4*0.38u} $ 20 uA/um, gm/ID 10, fT 90 GHz
-XML s1 nb vss vss sg13_lv_nmos w=56u l=0.5u ng=8 ad={56u*0.19u} as={56u*0.21u} pd={56u+8*0.38u} ps={56u+8*0.38u} $ limits the pull-down to 1.75 times the pull-up, 28 diodes
+XML s1 nb vss vss sg13_lv_nmos w=56u l=0.5u ng=8 ad={56u*0.19u} as={56u*0.21u} pd={56u+8*0.38u} ps={56u+8*0.38u} $ 28 times XMBN, saturates at 280 uA, in triode below
 XCW2 st1 vss cparasitic c=3f $ route to the coupling cap
 
 * limiter bias
@@ -24,23 +26,28 @@ XMLR s1r nb vss vss sg13_lv_nmos w=7u l=0.5u ng=1 ad={7u*0.34u} as={7u*0.34u} pd
 XMDR vss rep vss vss sg13_lv_nmos w=20u l=2u ng=4 ad={20u*0.19u} as={20u*0.21u} pd={20u+4*0.38u} ps={20u+4*0.38u} $ 0.4 pF keeps rep quiet
 XRB rep in vss rhigh w=0.5u l=100u $ 320 kOhm
 
-* inverters on vddf, the first two AC coupled and biased at their trip point
+* inverters on vddf
+* The first two see their input through a cap and sit at their own trip point, so neither the
+* level of st1 nor a skewed o2 shifts a threshold crossing.
 XC2 st1 x2 cap_cmim w=6u l=6u $ 55 fF against about 12 fF at x2
 XRB2 r2 x2 vss rhigh w=0.5u l=15u $ 50 kOhm, 3.5 ns with x2
 XMN2 o2 x2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad={2u*0.19u} as={2u*0.21u} pd={2u+2*0.38u} ps={2u+2*0.38u} $ small so st1 sees little load
 XMP2 o2 x2 vddf vddf sg13_lv_pmos w=4u l=0.13u ng=2 ad={4u*0.19u} as={4u*0.21u} pd={4u+2*0.38u} ps={4u+2*0.38u} $ twice the NMOS for a mid-rail trip
 XC3 o2 x3 cap_cmim w=5u l=5u $ 37 fF
-XRB3 r2 x3 vss rhigh w=0.5u l=15u $ 50 kOhm
-XMN3 o3 x3 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad={2u*0.19u} as={2u*0.21u} pd={2u+2*0.38u} ps={2u+2*0.38u} $ same ratio as XMN2, shares its replica
-XMP3 o3 x3 vddf vddf sg13_lv_pmos w=4u l=0.13u ng=2 ad={4u*0.19u} as={4u*0.21u} pd={4u+2*0.38u} ps={4u+2*0.38u} $ same ratio as XMP2
+XRB3 r3 x3 vss rhigh w=0.5u l=15u $ 50 kOhm, from its own replica so no loop closes through XMN2 and XC3
+XMN3 o3 x3 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad={2u*0.19u} as={2u*0.21u} pd={2u+2*0.38u} ps={2u+2*0.38u} $ same as XMN2
+XMP3 o3 x3 vddf vddf sg13_lv_pmos w=4u l=0.13u ng=2 ad={4u*0.19u} as={4u*0.21u} pd={4u+2*0.38u} ps={4u+2*0.38u} $ same as XMP2
 XMN4 o4 o3 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad={3u*0.19u} as={3u*0.21u} pd={3u+2*0.38u} ps={3u+2*0.38u} $ taper 1.5
 XMP4 o4 o3 vddf vddf sg13_lv_pmos w=6u l=0.13u ng=2 ad={6u*0.19u} as={6u*0.21u} pd={6u+2*0.38u} ps={6u+2*0.38u} $ taper 1.5
 XMN5 clk_int o4 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad={6u*0.19u} as={6u*0.21u} pd={6u+2*0.38u} ps={6u+2*0.38u} $ drives about 30 fF of gate input
 XMP5 clk_int o4 vddf vddf sg13_lv_pmos w=12u l=0.13u ng=4 ad={12u*0.19u} as={12u*0.21u} pd={12u+4*0.38u} ps={12u+4*0.38u} $ drives about 30 fF of gate input
 XCW3 clk_int vss cparasitic c=5f $ route to the gate
 
-* replica of the AC-coupled inverters, input tied to output
+* replicas of the AC-coupled inverters, input tied to output
 XMN2R r2 r2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad={0.5u*0.34u} as={0.5u*0.34u} pd={2*0.5u+0.68u} ps={2*0.5u+0.68u} $ quarter of XMN2
 XMP2R r2 r2 vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ quarter of XMP2
 XMD2R vss r2 vss vss sg13_lv_nmos w=20u l=2u ng=4 ad={20u*0.19u} as={20u*0.21u} pd={20u+4*0.38u} ps={20u+4*0.38u} $ 0.4 pF on r2
+XMN3R r3 r3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad={0.5u*0.34u} as={0.5u*0.34u} pd={2*0.5u+0.68u} ps={2*0.5u+0.68u} $ quarter of XMN3
+XMP3R r3 r3 vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ quarter of XMP3
+XMD3R vss r3 vss vss sg13_lv_nmos w=20u l=2u ng=4 ad={20u*0.19u} as={20u*0.21u} pd={20u+4*0.38u} ps={20u+4*0.38u} $ 0.4 pF on r3
 .ends

@@ -3,7 +3,7 @@
 
 * follower bias chain, 10 uA
 XMP0 vbtop pbias vdd vdd sg13_lv_pmos w=8u l=1u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ unit source
-XRTH vbtop vb vss rppd w=0.5u l=11u $ 6 kOhm, a 60 mV threshold step at 10 uA, about 150 mV at res after the follower loss
+XRTH vbtop vb vss rppd w=0.5u l=15u $ 8.2 kOhm, an 82 mV step at 10 uA so the threshold at res stays near 150 mV where the unit current is 27 % low (slow_cold)
 XRDC vb vbd vss rhigh w=0.5u l=17u $ 50 kOhm lifts the follower gates to about 0.9 V
 XMD vbd vbd vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit diode, tracks the comparator's Vgs
 
@@ -23,12 +23,13 @@ XMB cmp rf ct vss sg13_lv_nmos w=4u l=0.5u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.
 XMLA da da vdd vdd sg13_lv_pmos w=2u l=0.5u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ mirror load
 XMLB cmp da vdd vdd sg13_lv_pmos w=2u l=0.5u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ mirror load
 XMT ct nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ 10 uA tail
+XMPK cmp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={0.5u+0.58u} ps={0.5u+0.58u} $ parks the comparator output high in power-down, where it floated and drew crowbar current in the inverter
 
 * enable delay, holds amp_ok low until the biases settle after release
 XMEI enl en vss vss sg13_lv_nmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u} pd={0.5u+0.58u} ps={0.5u+0.58u} $ local enable inverter
 XMEIP enl en vdd vdd sg13_lv_pmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={1u+0.58u} ps={1u+0.58u} $ local enable inverter
-XRD en rcd vss rhigh w=0.5u l=120u $ about 330 kOhm
-XCD rcd vss cap_cmim w=26u l=26u $ 1 pF, with XRD about 330 ns
+XRD en rcd vss rhigh w=0.5u l=240u $ about 700 kOhm, amp_ok held for about 500 ns after release, longer than the slow_cold bias settling
+XCD rcd vss cap_cmim w=26u l=26u $ 1 pF
 XMDIS rcd enl vss vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ clears the delay at once in power-down
 
 * output logic, amp_ok = comparator high and delay done

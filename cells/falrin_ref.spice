@@ -16,20 +16,21 @@ XMPC2 nbias pcas p2 vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd=
 XMP3 p3 pbias vdd vdd sg13_lv_pmos w=8u l=1u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ unit source
 XMPC3 ncas pcas p3 vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ cascode
 XMNR ncas ncas c1 vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ replica of a unit cascode with the same body bias
-XRC c1 vss vss rppd w=0.5u l=36u $ 19 kOhm, unit sinks get 0.15 V of Vds at slow_cold and 0.26 V at fast_hot
+XRC c1 vss vss rppd w=0.5u l=52u $ 26.5 kOhm, the core tail sits 45 mV above its vdss at slow_cold and 70 mV at fast_hot
 
 * bias the PMOS cascodes
 XRP vdd p4 vss rppd w=0.5u l=38u $ 20 kOhm, 0.22 V across each PMOS mirror device
 XMPR pcas pcas p4 vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ replica of the PMOS cascodes
 XMN5 pcas nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit sink
 
-* copy the core's gate bias
-XMN7 w1 nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit sink
-XMNC7 pwide ncas w1 vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ unit cascode
-XMPW pwide pwide vdd vdd sg13_lv_pmos w=64u l=2u ng=8 ad={64u*0.19u} as={64u*0.21u} pd={64u+8*0.38u} ps={64u+8*0.38u} $ wide diode, gm/ID 17
-XMP6 vgcore pwide vdd vdd sg13_lv_pmos w=128u l=2u ng=16 ad={128u*0.19u} as={128u*0.21u} pd={128u+16*0.38u} ps={128u+16*0.38u} $ two units in weak inversion, saturated with the 0.15 V left above vgcore at 1.08 V
-XMR vgcore vgcore g1 vss sg13_lv_nmos w=3.5u l=0.13u ad={3.5u*0.29u} as={3.5u*0.29u} pd={3.5u+0.58u} ps={3.5u+0.58u} $ replica of M1, 5.7 uA/um at gm/ID 15
-XRG g1 vss vss rppd w=0.5u l=34u $ 18 kOhm, 0.34 V in place of the core's source
+* hang the core's gate bias from vdd
+* The drop is taken from vdd so that M1 keeps its gate-drain voltage over the supply range, because
+* its overlap and channel capacitances move with that voltage and set the supply pushing. The drop
+* is I*R of the reference, so it grows at fast_hot where the swing is largest.
+XMSV vtop enb vdd vdd sg13_lv_pmos w=4u l=0.2u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ cut-off, 8 mV when on, l=0.2u for leakage
+XRV vtop vgcore vss rppd w=0.5u l=50u $ 25.5 kOhm, 0.25 V below vdd at typ, 0.20 V at slow_cold and 0.33 V at fast_hot
+XMNCV vgcore ncas w1 vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ unit cascode, keeps the drop independent of vdd
+XMNV w1 nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit sink
 
 * kick the loop out of its zero-current state
 * The followers stop injecting as nbias and ncas rise, and MSR then pulls start low. No path is left

@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+from falrin.resonator import natural_mode
 from falrin.measure import crossings, phase_sidebands_dbc, pulses, pushing_ppm_per_v, trapezoidal_frequency
 from falrin.waves import MeasureError, read_wrdata
 
@@ -114,8 +115,11 @@ def push():
 def spur():
     wave = read_wrdata(folder() / "spur.txt", ["v(res)", "v(clk_out)", "v(xana.vddf)", "v(clk_ready)"])
     time = wave["time"]
-    start_amplitude(time, wave["v(res)"], logged("settled_mv") * 1e-3)
-    window = (time >= 300e-9) & (time <= 500e-9)
+    start_amplitude(time, wave["v(res)"], 10e-3)
+    window = (time >= 800e-9) & (time <= 1000e-9)
+    slope, amplitude = amplitude_slope(time, wave["v(res)"], 800e-9, 1000e-9)
+    print(f"amplitude_mv = {amplitude * 1e3:.1f}")
+    print(f"amp_slope_pct = {slope:.3f}")
     rail = float(np.mean(wave["v(xana.vddf)"][window]))
     edges = crossings(time[window], wave["v(clk_out)"][window], rail / 2)
     upper, lower = phase_sidebands_dbc(edges, 50e6)
@@ -127,6 +131,7 @@ def spur():
 def powerdown():
     wave = read_wrdata(folder() / "powerdown.txt", ["v(res)", "v(clk_out)", "v(xana.vddf)", "v(clk_ready)"])
     time = wave["time"]
+    print(f"start_mv = {start_amplitude(time, wave['v(res)'], 0.4) * 1e3:.1f}")
     supply = float(np.mean(wave["v(xana.vddf)"][time < 150e-9]))
     _, narrowest, _ = pulses(time, wave["v(clk_out)"], supply)
     print(f"min_pulse_pct = {narrowest:.2f}")
@@ -222,6 +227,48 @@ def pd_opening():
     print(f"min_pulse_pct = {min(narrowest):.2f}")
 
 
+def envelope(time, value, start, stop):
+    """Decay rate and amplitude at t = 0 from the positive peaks of a ringing signal."""
+    keep = (time >= start) & (time <= stop)
+    time, value = time[keep], value[keep]
+    inner = np.nonzero((value[1:-1] > value[:-2]) & (value[1:-1] >= value[2:]) & (value[1:-1] > 0))[0] + 1
+    if len(inner) < 50:
+        raise MeasureError(f"only {len(inner)} peaks to fit an envelope")
+    slope, offset = np.polyfit(time[inner], np.log(value[inner]), 1)
+    return -slope, float(np.exp(offset))
+
+
+def resonator_check():
+    stated, load = 0.1, 1.2e-12
+    decay_expected, frequency_expected = natural_mode(load)
+    worst_ppm, worst_q, worst_kick = 0.0, 0.0, 0.0
+    for point in (1, 2, 3):
+        wave = read_wrdata(folder() / f"resonator_{point}", ["v(res)"])
+        time, res = wave["time"], wave["v(res)"]
+        # the kick leaves a DC step at res, which has no DC path in this bench
+        level = float(np.mean(res[time > 20e-9]))
+        frequency, raw = trapezoidal_frequency(time, res, level, start=20e-9)
+        decay, amplitude = envelope(time, res - level, 20e-9, time[-1])
+        error_ppm = (frequency / frequency_expected - 1) * 1e6
+        quality = 1000 * decay_expected / decay
+        kick = (amplitude / stated - 1) * 100
+        print(f"f_mhz_{point} = {frequency / 1e6:.6f}")
+        print(f"f_raw_error_ppm_{point} = {(raw / frequency_expected - 1) * 1e6:.1f}")
+        print(f"f_error_ppm_{point} = {error_ppm:.3f}")
+        print(f"q_resonator_{point} = {quality:.1f}")
+        print(f"kick_error_pct_{point} = {kick:.2f}")
+        worst_ppm, worst_q, worst_kick = max(worst_ppm, abs(error_ppm)), max(worst_q, abs(quality / 1000 - 1) * 100), max(worst_kick, abs(kick))
+    print(f"f_expected_mhz = {frequency_expected / 1e6:.6f}")
+    print(f"f_error_worst_ppm = {worst_ppm:.3f}")
+    print(f"q_error_worst_pct = {worst_q:.3f}")
+    print(f"kick_error_worst_pct = {worst_kick:.3f}")
+
+
+def current():
+    wave = read_wrdata(folder() / "current.txt", ["v(res)"])
+    print(f"start_mv = {start_amplitude(wave['time'], wave['v(res)'], 0.4) * 1e3:.1f}")
+
+
 def main(argv):
     benches = {
         "wake": wake,
@@ -231,6 +278,8 @@ def main(argv):
         "wake_release": wake_release,
         "pd_pulse": pd_pulse,
         "pd_opening": pd_opening,
+        "resonator_check": resonator_check,
+        "current": current,
     }
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m falrin.post {{{'|'.join(benches)}}}", file=sys.stderr)

@@ -32,3 +32,41 @@ and the kick uses the 1.1 pF that the core's AC frequency gives.
 
 **`wrdata push_$&points.txt` wrote one file named push_.** ngspice reads the dot as part of the vector name.
 The files are now named without an extension.
+
+## Reference and power-down
+
+**The first unit current was 27 uA.** With K = 8 in moderate inversion the Vgs difference of the beta
+multiplier is about 0.1 V, not n VT ln K. The resistor was raised to 11 kOhm.
+
+**ncas left 0.30 V on the unit sinks at fast_hot.** The resistor-set Vds is PTAT. The resistor was cut to
+19 kOhm, giving 0.155 to 0.255 V over the corners.
+
+**The vgcore source ran out of headroom at 1.08 V.** Its PMOS source is now fed from a separate wide diode in
+weak inversion (0.1 V saturation voltage) and carries two units.
+
+**The reference stuck at about 10 nA at slow_hot after a supply ramp.** The injector was released by a sense
+on pbias while the PMOS cascodes were still off, and a cascoded sense still released early because it
+integrated nA during the ramp. NMOS follower injectors into nbias and ncas now start it. They are armed by en
+and a 0.1 pF MIM to vdd, disarmed by an nbias-gated quarter unit and cut off by enb.
+
+**vgcore settled in about 1.5 us.** Its current was doubled and its filter capacitor removed.
+
+**The header leaked 0.6 uA in power-down at l = 0.13 um.** It is now w = 340 um, l = 0.2 um.
+
+**MOS decoupling on vdd would have drawn 16 uA in power-down.** Gate leakage of about 4 nA/um2 at fast_hot
+rules out thin-oxide MOS capacitors on the always-on rail. The 50 pF on vdd is MIM, damped by 3.3 Ohm of rppd.
+The 1 nF on vddf stays MOS, because the header cuts it in power-down. It still leaks 31 uA at typ and
+286 uA at fast_hot while running.
+
+**The ref_startup bench rang with the 0.5 nH feed.** Trapezoidal integration rang at about 0.4 % on the unit
+current. That bench feeds the reference without the inductor.
+
+## Power-down
+
+**The detector drew 16.5 uA in power-down at fast_hot.** With the comparator's tail clamped off, its output
+floated near mid-rail and the following inverter conducted (`pd_current` at fast_hot, 17 uA for the macro).
+Parking it low with an NMOS then drew 37 uA at slow_hot through the mirror diode, the input pair and the park device. A small PMOS now parks it high while en is low, where no path to vss remains.
+
+**amp_ok rose on a 4 mV amplitude after a release at slow_cold.** The enable delay of about 230 ns expired
+before the biases settled, and the follower and its replica sat 2 mV apart (`wake_release` at slow_cold).
+The delay resistor was doubled to about 700 kOhm, which holds amp_ok low for about 500 ns after release.
