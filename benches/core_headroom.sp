@@ -28,7 +28,7 @@ xres res 0 0 falrin_resonator astart={astart} cload=1.1p
 
 .control
 let points = 0
-let least = 10
+let least = 1e6
 let amplitudes = vector(3)
 foreach supply 1.08 1.2 1.32
   alterparam vpoint = $supply

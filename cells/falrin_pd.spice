@@ -10,7 +10,7 @@ XMIN2 enb en vss vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2
 * clamp the bias lines
 XMCN nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={1u+0.58u} ps={1u+0.58u} $ empties the tail gate in about 10 ns
 XMCC ncas enb vss vss sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={1u+0.58u} ps={1u+0.58u} $ clamp
-XMCV vgcore enb vss vss sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={1u+0.58u} ps={1u+0.58u} $ clamp, leaks a few nA against the 20 uA replica
+XMCV vgcore enb vss vss sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={1u+0.58u} ps={1u+0.58u} $ clamp, the drop resistor feeding vgcore is cut off in power-down
 XMCP pbias en vdd vdd sg13_lv_pmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ clamp
 
 * switch the filtered rail

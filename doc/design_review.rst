@@ -20,82 +20,82 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
        1.08 V and the amplitude follows vdd.
      - serious
      - C2 about 4 C1 and a current-limited amplitude near 0.5 V at ``res``.
-     - ``core_headroom`` at slow_cold and fast_hot (amplitude slope under 0.05 V/V, saturation margin above 0).
+     - ``core_headroom`` at slow_cold and fast_hot. Saturation margin 22 to 61 mV, amplitude slope 0.029 V/V at slow_cold and 0.055 V/V at fast_hot (not met, listed).
    * - DR2
      - An ``.ic`` on the motional branch drives 0.30 A through Lm at the operating point.
      - serious
      - A bench-only source in series with Cm steps by A (C0 + CL) / Cm in 5 ps at t = 0.
      - Every start bench checks its first 20 cycles within 20 % of the stated start and prints the current in
-       Lm at t = 0 (``wake``, ``push``, ``spur``).
+       Lm at t = 0 (``wake``, ``push``, ``spur``, ``current``, ``powerdown``), and ``wake`` reads 0 uA in Lm at t = 0. ``resonator_check`` reads the kick within 0.04 %.
    * - DR3
      - A kit inverter chain on vdd moves its edges by 2 to 7 ps for 20 mV, a spur of -32 to -26.5 dBc.
      - serious
      - Everything after the first stage runs on ``vddf`` (rppd and about 1 nF, cut by a header).
-     - ``chain_psv`` at every corner, ``spur`` at every corner.
+     - ``chain_psv`` at every corner reads 202 to 980 ps/V against 45 ps/V, and ``spur`` misses at slow_cold (-36.1 dBc). Open and listed.
    * - DR4
      - Trapezoidal integration reads the resonance 2,180 ppm low at 12 ps, and the share of short steps moves
        with vdd.
      - serious
      - Frequencies are solved from the accepted time points, sum 2 atan(w h / 2) = 2 pi per cycle.
-     - ``tests/test_measure.py`` synthetic step lists (corrected within 2 ppm).
+     - ``tests/test_measure.py`` synthetic step lists, corrected within 2 ppm. ``resonator_check`` reads its analytic frequency within 0.25 ppm at 1.08, 1.2 and 1.32 V (raw: -2134 ppm) and its Q within 1.9 %.
    * - DR5
      - Output-averaging self-bias of the first stage skews the duty with vdd.
      - serious
      - The input is biased through rhigh from a replica with input tied to output.
-     - ``first_stage`` at slow_cold and fast_hot, and the duty rows of ``wake``.
+     - ``first_stage`` reads 46.6 to 49.4 % duty at every corner, and ``wake`` 49.2 to 53.2 %.
    * - DR6
      - gds and gmb at the source cancel 13 to 20 % of gm, so n from gm/gm_c overstates the margin.
      - moderate
      - n is taken from the AC negative resistance at ``res`` with all loads.
-     - ``core_modes`` prints ``margin_n`` at every corner.
+     - ``core_modes`` reads n = 3.10 at slow_cold, 3.15 at slow_hot, 3.42 at typ and 3.88 at fast_hot. The slow corners miss 3.3 and are listed.
    * - DR7
      - With the motional branch removed and silent devices the spurious-mode check cannot fail.
      - moderate
      - A 5 ps kick in the C0 branch, and an impedance scan of the C0, bump and core loop from 1 to 50 GHz.
-     - ``core_modes`` prints ``spurious_mv`` and ``zscan_min_re_ohm``.
+     - ``core_modes`` reads at most 1.26 mV and a least loop resistance of 0.011 Ohm (fast_hot).
    * - DR8
      - The 0.5 nH feed rings with the macro's own capacitance near the clock's third harmonic.
      - moderate
      - ``falrin_decap``: at least 50 pF damped by about 3 Ohm.
-     - ``wake`` prints the least and greatest vdd at the pin.
+     - ``rail_ac`` peaks at 3.9 Ohm near 1.2 GHz. ``wake`` prints the least and greatest vdd at the pin.
    * - DR9
      - Settling near steady state goes with 2 Lm / Rm = 150 ns, so push and spur were underestimated.
      - moderate
      - Push and spur restart each point at its own settled amplitude, and every bench prints its CPU time.
-     - ``push`` prints the amplitude slope, every bench prints ``cpu_s``.
+     - ``push`` drifts 0.34 to 1.10 % per 100 ns, which misses 0.1 % and is listed. Every bench prints ``cpu_s``.
    * - DR10
      - The hand-over of clk_en to the full-rate gate is untimed.
      - moderate
      - The gate captures clk_en on a falling edge at least two full-rate periods after the launching edge.
-     - ``first_stage`` divider check, ``wake``. The flow's output-delay check is not built yet.
+     - The flow constrains clk_en to settle within 0.93 ns of clk_div and meets it (0.76 ns at slow). The bridge-delay sweep in ``wake`` is not built yet.
    * - DR11
      - A wake after a power-down can lock up if amp_ok stays high through it.
      - serious
      - amp_ok is forced low and the sequencer held in reset while pd_a is high.
-     - Logic bench case wake, power-down, wake.
+     - Logic bench case wake, power-down, wake (0 failures).
    * - DR12
      - Duty is only measured while the amplitude grows.
      - moderate
      - The buffer squares from the amp_ok amplitude at every corner.
-     - ``push`` prints the duty at steady amplitude, ``first_stage`` runs at 0.15 V.
+     - ``push`` prints the duty at steady amplitude, ``first_stage`` runs at 0.15 V. ``wake`` misses its narrowest pulse at slow_cold (6.1 %), which is listed.
    * - R2.1
      - The gate's retimer and prescaler lose their state in power-down and can pass runts at wake-up.
      - serious
      - The retimer is forced closed and the prescaler held while amp_ok is low.
-     - ``first_stage``, ``wake``.
+     - ``wake_release`` from power-down release reads 49.1 % at typ and 46.1 % at slow_cold.
    * - R2.2
      - After a short power-down the old ringing qualifies a clock that the core does not yet sustain.
      - moderate
-     - The detector holds amp_ok low for an RC delay of about 330 ns after release.
-     - Not run yet.
+     - The detector holds amp_ok low for an RC delay of about 500 ns after release.
+     - ``pd_pulse`` reads 48.9 % at typ. ``wake_release`` at slow_cold first showed amp_ok on a 4 mV ringing, which the longer delay fixed.
    * - R2.3
      - Power-down just before the gate opens cuts the bias while pulses pass.
      - moderate
      - pd_a follows pd directly only while amp_ok is low; otherwise the closing is ordered.
-     - Logic bench case pd during the count.
+     - Logic bench case pd during the count, and ``pd_opening`` at typ (48.9 %, run outside sign-off).
    * - R2.4
      - The circuit oscillates at fs sqrt(1 + Cm / (C0 + CL)), about 2.148 GHz, and no practical capacitor
        bank reaches 2.1158 GHz.
      - serious
      - None in the circuit. The offset is listed as unmet in ``signoff/pending``.
-     - ``core_modes`` prints ``f_osc_mhz``.
+     - ``wake`` reads 2148.4 MHz at typ.

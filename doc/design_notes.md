@@ -70,3 +70,60 @@ Parking it low with an NMOS then drew 37 uA at slow_hot through the mirror diode
 **amp_ok rose on a 4 mV amplitude after a release at slow_cold.** The enable delay of about 230 ns expired
 before the biases settled, and the follower and its replica sat 2 mV apart (`wake_release` at slow_cold).
 The delay resistor was doubled to about 700 kOhm, which holds amp_ok low for about 500 ns after release.
+
+## Buffer and gate
+
+**A current-starved inverter could not serve as the first stage.** At ss and -20 C the two thresholds add up
+to about vdd, so its header went into triode and lost its supply isolation. The first stage is an NMOS input
+with a PMOS current source from pbias.
+
+**The PMOS source on the output held the gain to about 1.5.** Its l = 1 um drain capacitance loaded the
+output at 2.15 GHz. A grounded-gate cascode now hides it.
+
+**Duty moved with amplitude from 53 % to 44.5 %.** The NMOS pull-down grew with amplitude while the pull-up
+stayed at 160 uA. An NMOS limiter caps the pull-down at 1.75 times the source current.
+
+**The chain did not square 0.15 V at ss and -20 C.** Inverters biased at their trip point stayed near
+threshold. The coupling capacitor was enlarged to 74 fF, and the chain has four inverters, two of them
+AC-coupled and biased from their own replicas. Two inputs that first shared one replica closed a loop
+through the second inverter, so each input now has its own.
+
+**The prescaler lost edges at ss.** The clock pair was skewed and the flops went metastable. The pair is now
+clk_int and one inverter, and each flop has an output inverter with a reset pull-up.
+
+**The first output pulse was a 37 to 39 % runt at ss.** Capturing the enable on a falling edge with a
+master-slave flop moved it 185 ps after the edge. The select is registered one state early, the enable is
+captured on a rising edge, and a latch that is transparent while clk_int is low passes it, so the gate still
+opens and closes on a falling edge.
+
+**The NAND pull-up added up to 3.4 % to the duty at ss.** It was resized to 4 um NMOS and 4.5 um PMOS.
+
+**The chain moves its edges by 202 to 980 ps/V of vddf.** Each inverter costs about 65 ps/V at typ and the
+NAND and driver about 160 ps/V (`chain_psv`). Upsizing the last stages did not help. This is open, see
+`signoff/pending`.
+
+## Sequencer and co-simulation
+
+**sim_args without the .vvp extension ran the logic with no ports.** ngspice only warns, so every cosim bench
+checks that its edges were found. The full file name is given.
+
+**d_cosim adds 1 ns to every output by default.** The bridges' delays did not cover it. The wrapper sets the
+clock-to-output delay explicitly.
+
+**Registers stayed unknown at time zero.** d_cosim sets the inputs before any process waits, so an amp_ok low
+from t = 0 gives no edge. Under FALRIN_COSIM the clear net is held unknown for 1 ps to give it one. Synthesis
+and the logic bench do not use that define.
+
+**The first flow run missed setup by 20 ps on down_done to pd_a.** A 1.0 ns bound counted the clock latency.
+The pd_a bound is one clk_div period.
+
+**The sequencer cannot restart within one deck.** After `reset` the Icarus image refuses to run again, and
+two instances in one deck crash ngspice. Benches with the sequencer run one transient. `pd_opening` places
+its five power-down points in one run, and `spur` wakes from 10 mV and settles before it measures.
+
+**A power-down operating point did not converge at slow_cold.** d_cosim's outputs are 0 at the operating
+point, so the macro started as running. `wake_release` holds pd_a high and vddf at 0 V through the operating
+point.
+
+**The gate never opened after clk_ready at slow_cold.** The retimer's first latch reached only 0.38 to 0.67 V
+before the select window closed (`wake_release`, earlier gate). The rising-edge capture above fixed it.
