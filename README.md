@@ -39,8 +39,9 @@ SystemVerilog sequencer opens the output only after the amplitude detector has s
 
 ## Results
 
-The figures below come from a full `signoff run` of `signoff/falrin.toml` on the schematic (no layout is
-drawn yet), made before this version landed. CI prints the same table in `build/signoff/falrin/spec/table.md`.
+The figures below come from `signoff run signoff/falrin.toml` inside `.ci/run` on a fresh clone of this
+version, on the schematic (no layout is drawn yet). That run ended SIGNOFF OPEN and took 1,713 s of wall time
+on 8 cores. CI leaves the whole table in `build/signoff/falrin/spec/table.md`.
 Rows not met are listed with their reason in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
