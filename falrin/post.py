@@ -116,8 +116,9 @@ def spur():
     wave = read_wrdata(folder() / "spur.txt", ["v(res)", "v(clk_out)", "v(xana.vddf)", "v(clk_ready)"])
     time = wave["time"]
     start_amplitude(time, wave["v(res)"], 10e-3)
-    window = (time >= 800e-9) & (time <= 1000e-9)
-    slope, amplitude = amplitude_slope(time, wave["v(res)"], 800e-9, 1000e-9)
+    start, stop = 800e-9, 1000e-9
+    window = (time >= start) & (time <= stop)
+    slope, amplitude = amplitude_slope(time, wave["v(res)"], start, stop)
     print(f"amplitude_mv = {amplitude * 1e3:.1f}")
     print(f"amp_slope_pct = {slope:.3f}")
     rail = float(np.mean(wave["v(xana.vddf)"][window]))
