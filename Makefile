@@ -5,6 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VDD ?= 1.2
 T ?= 27
 CORNER ?= typ
+JOBS ?= $(shell nproc)
+LAYOUT_CELLS := falrin_core falrin_ref falrin_det
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 include mk/logic.mk
 
@@ -13,7 +17,7 @@ include mk/logic.mk
 all: build
 
 # Build everything the benches load
-build: $(COSIM_VVP)
+build: $(COSIM_VVP) $(LAYOUT_GDS) build/merged/falrin_core.spice
 
 # Run the measurement tests, then sign-off on every configuration
 test: build pytest signoff
@@ -30,15 +34,40 @@ signoff: build
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
 
-# Whole oscillator at typical
+# Whole oscillator at typical, no mismatch samples
 typical: build
-	signoff sim signoff/falrin.toml wake --corner typ
+	signoff sim signoff/falrin.toml wake --corner typ --samples 0
 
 # Replay one wake-up, e.g. make wake VDD=1.08 T=85
 wake: build
-	signoff sim signoff/falrin.toml wake --corner $(CORNER) --at vdd=$(VDD) --at temp=$(T)
+	signoff sim signoff/falrin.toml wake --corner $(CORNER) --samples 0 --at vdd=$(VDD) --at temp=$(T)
 
-corners layout model datasheet:
+# Draw the core, reference and detector, then DRC, LVS and extraction of each
+layout: $(LAYOUT_GDS) build/merged/falrin_core.spice
+	@status=0; for cell in $(LAYOUT_CELLS); do \
+	  signoff run signoff/$$cell.toml | tee build/signoff-$$cell.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; exit $$status
+
+build/gds/%.gds: layout/%.py layout/draw.py layout/pcells.py
+	python3 layout/$*.py $@
+
+# Merge the core's gate fingers in Magic's netlist, which signoff then reads as the extraction
+build/merged/falrin_core.spice: build/gds/falrin_core.gds layout/merge_fingers.py
+	signoff extract signoff/falrin_core.toml falrin_core -D netlist= --out build/signoff/extract_core --to build/magic
+	python3 layout/merge_fingers.py build/magic/falrin_core.spice $@
+
+# Block benches at the PVT corners and the crossings, and the detector's mismatch
+# The detector draw uses the seed named detector_mismatch.
+DETECTOR_MISMATCH_SEED := 2417
+CORNER_BENCHES := core_block ref_loop det_threshold buf_shake chain_ripple rail_ac
+corners: build
+	signoff sim corners/crossings.toml $(CORNER_BENCHES) --samples 0 -j $(JOBS) --out build/corners/pvt \
+	  --corner typ,slow_hot,slow_cold,fast_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs
+	signoff sim signoff/falrin.toml det_threshold --corner typ --samples 50 --seed $(DETECTOR_MISMATCH_SEED) -j $(JOBS) \
+	  --out build/corners/detector_mismatch
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 # Regenerate committed tables and supply shake

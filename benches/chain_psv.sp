@@ -1,20 +1,22 @@
 Falrin filtered-rail chain, edge delay against vddf
-* The first stage stays on a fixed vdd. Only the filtered rail is stepped, through the 25 Ohm and
-* 1 nF of the macro's own filter, so every edge shift comes from the inverters, the gate and the
+* The first stage stays on a fixed vddm. Only the chain's rail is stepped, through 25 Ohm and
+* 1 nF like one of the macro's own filter sections, so every edge shift comes from the inverters, the gate and the
 * output driver. Edges are taken at half the local rail, as a digital load sees them.
 .param amp=0.3 f0=2.15e9 rsrc=50 cres=2.7p
 .param dv=0
 .param ampsrc={amp*sqrt(1+(6.2832*f0*rsrc*cres)**2)}
 
-* supplies
+* supplies, the first stage's rail fixed and the chain's rail stepped
 vdd vdd 0 {vdd}
+rfiltm vdd vddm 25
+cfiltm vddm 0 1n
 vfsrc vfsrc 0 {vdd+dv}
 rfilt vfsrc vddf 25
 cfilt vddf 0 1n
 
-* bias from one unit diode and an ideal sink, in place of falrin_ref
-ibias pbias 0 10u
-XMB pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad={8u*0.34u} as={8u*0.34u} pd={2*8u+0.68u} ps={2*8u+0.68u}
+* bias from one unit diode and an ideal source, in place of falrin_ref
+ibias vdd nbias 10u
+XMB nbias nbias 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad={4u*0.34u} as={4u*0.34u} pd={2*4u+0.68u} ps={2*4u+0.68u}
 
 * resonator node
 vres src 0 sin(0.9 {ampsrc} {f0})
@@ -22,7 +24,7 @@ rsrc src res {rsrc}
 cres res 0 {cres}
 
 * buffer and open gate into 50 fF
-xbuf vdd 0 vddf res pbias clk_int falrin_buf
+xbuf 0 vddm vddf res nbias clk_int falrin_buf
 vok okdrv 0 pwl(0 0 5n 0 5.1n {vdd})
 rok okdrv amp_ok 1k
 ren okdrv clk_en 1k

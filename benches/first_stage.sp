@@ -5,15 +5,17 @@ Falrin buffer first stage, duty and supply slope
 .param dv=0
 .param ampsrc={amp*sqrt(1+(6.2832*f0*rsrc*cres)**2)}
 
-* first stage supply, stepped by dv; the filtered rail stays at vdd
-vdd vdd 0 {vdd+dv}
-vfsrc vfsrc 0 {vdd}
-rfilt vfsrc vddf 25
+* first stage rail stepped by dv, the chain's rail fixed
+vdd vdd 0 {vdd}
+vmsrc vmsrc 0 {vdd+dv}
+rfiltm vmsrc vddm 25
+cfiltm vddm 0 1n
+rfilt vdd vddf 25
 cfilt vddf 0 1n
 
-* bias from one unit diode and an ideal sink, in place of falrin_ref
-ibias pbias 0 10u
-XMB pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad={8u*0.34u} as={8u*0.34u} pd={2*8u+0.68u} ps={2*8u+0.68u}
+* bias from one unit diode and an ideal source, in place of falrin_ref
+ibias vdd nbias 10u
+XMB nbias nbias 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad={4u*0.34u} as={4u*0.34u} pd={2*4u+0.68u} ps={2*4u+0.68u}
 
 * resonator node
 vres src 0 sin(0.9 {ampsrc} {f0})
@@ -21,7 +23,7 @@ rsrc src res {rsrc}
 cres res 0 {cres}
 
 * buffer and gate, amp_ok raised at 5 ns through 1 kOhm, gate closed
-xbuf vdd 0 vddf res pbias clk_int falrin_buf
+xbuf 0 vddm vddf res nbias clk_int falrin_buf
 vok okdrv 0 pwl(0 0 5n 0 5.1n {vdd})
 rok okdrv amp_ok 1k
 ren clk_en 0 1k
@@ -40,7 +42,7 @@ set divides = 1
 
 foreach a 0.15 0.3
   foreach d -0.01 0.01
-    echo "running amplitude $a V, vdd step $d V"
+    echo "running amplitude $a V, vddm step $d V"
     alterparam amp = $a
     alterparam dv = $d
     reset

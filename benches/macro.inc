@@ -10,5 +10,8 @@ cpd pd 0 5f
 
 * macro and sequencer
 xana vdd 0 res pd_a clk_en clk_out clk_div amp_ok falrin_analog
-xseq vdd 0 pd clk_div amp_ok clk_en clk_ready pd_a falrin_seq_cosim
+* The sequencer's flip-flops launch 0.17 to 0.39 ns after clk_div over the Liberty corners, which
+* a bench row sweeps through c2q.
+.param c2q=10p
+xseq vdd 0 pd clk_div amp_ok clk_en clk_ready pd_a falrin_seq_cosim clock_to_output={c2q}
 cload clk_out 0 50f

@@ -7,22 +7,24 @@ vpd pd_drive 0 0
 rpd pd_drive pd_a 1k
 
 * place the blocks
-xpd vdd 0 pd_a en enb vddf nbias ncas pbias vgcore falrin_pd
-xref vdd 0 en enb nbias ncas pbias vgcore falrin_ref
+xpd vdd 0 pd_a en enb vddm vddf nbias ncas pbias vgcore falrin_pd
+xref vdd 0 en enb nbias ncas pbias vgcore icore falrin_ref
 xdecap vdd 0 falrin_decap
 
-* load nbias and ncas like the core tail, 170 units
-xtail tail nbias 0 0 sg13_lv_nmos w=680u l=1u ng=68 ad={680u*0.19u} as={680u*0.21u} pd={680u+68*0.38u} ps={680u+68*0.38u}
-xtailcas vdd ncas tail 0 sg13_lv_nmos w=340u l=0.13u ng=68 ad={340u*0.19u} as={340u*0.21u} pd={340u+68*0.38u} ps={340u+68*0.38u}
+* load icore and ncas like the core's diode and tail
+xdiodecas icore ncas dmid 0 sg13_lv_nmos w=10u l=0.13u ng=2 ad={10u*0.19u} as={10u*0.21u} pd={10u+2*0.38u} ps={10u+2*0.38u}
+xdiode dmid icore 0 0 sg13_lv_nmos w=20u l=1u ng=2 ad={20u*0.19u} as={20u*0.21u} pd={20u+2*0.38u} ps={20u+2*0.38u}
+xtail tail icore 0 0 sg13_lv_nmos w=560u l=1u ng=56 ad={560u*0.19u} as={560u*0.21u} pd={560u+56*0.38u} ps={560u+56*0.38u}
+xtailcas vdd ncas tail 0 sg13_lv_nmos w=480u l=0.13u ng=96 ad={480u*0.19u} as={480u*0.21u} pd={480u+96*0.38u} ps={480u+96*0.38u}
 
 * load vgcore like the core's gate bias
 xgatebias vgcore res 0 rhigh w=0.5u l=17u
 xres res 0 cap_cmim w=44u l=44u
 
 * load the detector and buffer taps
-xdetsink vdd nbias 0 0 sg13_lv_nmos w=5.6u l=1u ad={5.6u*0.29u} as={5.6u*0.29u} pd={5.6u+0.58u} ps={5.6u+0.58u}
+xdetsink vdd nbias 0 0 sg13_lv_nmos w=10.4u l=1u ad={10.4u*0.29u} as={10.4u*0.29u} pd={10.4u+0.58u} ps={10.4u+0.58u}
 xdetsource 0 pbias vdd vdd sg13_lv_pmos w=8u l=1u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u}
-xbufsource 0 pbias vdd vdd sg13_lv_pmos w=144u l=1u ng=18 ad={144u*0.19u} as={144u*0.21u} pd={144u+18*0.38u} ps={144u+18*0.38u}
+xbufsink vdd nbias 0 0 sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u}
 
 * read a unit sink
 vunit vdd unit_drain 0

@@ -1,14 +1,16 @@
 * Reference start-up
 
-* load the bias lines like the core tail, detector and buffer
-.subckt bias_loads vdd vss nbias ncas pbias vgcore
-xtail tail nbias vss vss sg13_lv_nmos w=680u l=1u ng=68 ad={680u*0.19u} as={680u*0.21u} pd={680u+68*0.38u} ps={680u+68*0.38u}
-xtailcas vdd ncas tail vss sg13_lv_nmos w=340u l=0.13u ng=68 ad={340u*0.19u} as={340u*0.21u} pd={340u+68*0.38u} ps={340u+68*0.38u}
+* load the bias lines like the core, detector and buffer
+.subckt bias_loads vdd vss nbias ncas pbias vgcore icore
+xdiodecas icore ncas dmid vss sg13_lv_nmos w=10u l=0.13u ng=2 ad={10u*0.19u} as={10u*0.21u} pd={10u+2*0.38u} ps={10u+2*0.38u}
+xdiode dmid icore vss vss sg13_lv_nmos w=20u l=1u ng=2 ad={20u*0.19u} as={20u*0.21u} pd={20u+2*0.38u} ps={20u+2*0.38u}
+xtail tail icore vss vss sg13_lv_nmos w=560u l=1u ng=56 ad={560u*0.19u} as={560u*0.21u} pd={560u+56*0.38u} ps={560u+56*0.38u}
+xtailcas vdd ncas tail vss sg13_lv_nmos w=480u l=0.13u ng=96 ad={480u*0.19u} as={480u*0.21u} pd={480u+96*0.38u} ps={480u+96*0.38u}
 xgatebias vgcore res vss rhigh w=0.5u l=17u
 xres res vss cap_cmim w=44u l=44u
-xdetsink vdd nbias vss vss sg13_lv_nmos w=5.6u l=1u ad={5.6u*0.29u} as={5.6u*0.29u} pd={5.6u+0.58u} ps={5.6u+0.58u}
+xdetsink vdd nbias vss vss sg13_lv_nmos w=10.4u l=1u ad={10.4u*0.29u} as={10.4u*0.29u} pd={10.4u+0.58u} ps={10.4u+0.58u}
 xdetsource vss pbias vdd vdd sg13_lv_pmos w=8u l=1u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u}
-xbufsource vss pbias vdd vdd sg13_lv_pmos w=144u l=1u ng=18 ad={144u*0.19u} as={144u*0.21u} pd={144u+18*0.38u} ps={144u+18*0.38u}
+xbufsink vdd nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u}
 .ends
 
 * read a cascoded unit sink at its drain
@@ -22,10 +24,10 @@ vsupply_p supply_p 0 {vdd}
 rsupply_p supply_p vdd_p 0.2
 vpd_p pd_drive_p 0 pwl(0 {vdd} 100p 0)
 rpd_p pd_drive_p pd_a_p 100
-xpd_p vdd_p 0 pd_a_p en_p enb_p vddf_p nbias_p ncas_p pbias_p vgcore_p falrin_pd
-xref_p vdd_p 0 en_p enb_p nbias_p ncas_p pbias_p vgcore_p falrin_ref
+xpd_p vdd_p 0 pd_a_p en_p enb_p vddm_p vddf_p nbias_p ncas_p pbias_p vgcore_p falrin_pd
+xref_p vdd_p 0 en_p enb_p nbias_p ncas_p pbias_p vgcore_p icore_p falrin_ref
 xdecap_p vdd_p 0 falrin_decap
-xloads_p vdd_p 0 nbias_p ncas_p pbias_p vgcore_p bias_loads
+xloads_p vdd_p 0 nbias_p ncas_p pbias_p vgcore_p icore_p bias_loads
 vunit_p vdd_p unit_p 0
 xunit_p unit_p 0 nbias_p ncas_p unit_monitor
 
@@ -34,10 +36,10 @@ vsupply_r supply_r 0 pwl(0 0 10u {vdd})
 rsupply_r supply_r vdd_r 0.2
 vpd_r pd_drive_r 0 0
 rpd_r pd_drive_r pd_a_r 100
-xpd_r vdd_r 0 pd_a_r en_r enb_r vddf_r nbias_r ncas_r pbias_r vgcore_r falrin_pd
-xref_r vdd_r 0 en_r enb_r nbias_r ncas_r pbias_r vgcore_r falrin_ref
+xpd_r vdd_r 0 pd_a_r en_r enb_r vddm_r vddf_r nbias_r ncas_r pbias_r vgcore_r falrin_pd
+xref_r vdd_r 0 en_r enb_r nbias_r ncas_r pbias_r vgcore_r icore_r falrin_ref
 xdecap_r vdd_r 0 falrin_decap
-xloads_r vdd_r 0 nbias_r ncas_r pbias_r vgcore_r bias_loads
+xloads_r vdd_r 0 nbias_r ncas_r pbias_r vgcore_r icore_r bias_loads
 vunit_r vdd_r unit_r 0
 xunit_r unit_r 0 nbias_r ncas_r unit_monitor
 

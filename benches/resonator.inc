@@ -1,8 +1,13 @@
 * BAW resonator with bumps
 .subckt falrin_resonator res res_gnd vss params: astart=10m cload=1.1p
 .param c0=1.5p cm=82.26f lm=68.79n rm=0.9145
-* the step divides between Cm and the capacitance it meets, so Cm is counted in the sum
-.param vkick={astart*(c0 + cload + cm)/cm}
+* The kick is a pulse of half an oscillation period in series with Cm. Its rising step starts the
+* motional branch at half the amplitude around a shifted rest point, and its falling step at the
+* opposite peak doubles the swing and returns the rest point, so no DC offset is left at res to
+* relax through the gate bias resistor over hundreds of ns. Each step divides between Cm and the
+* capacitance it meets, so Cm is counted in the sum.
+.param vkick={astart*(c0 + cload + cm)/cm/2}
+.param thalf={0.5/2.148e9}
 
 * flip-chip bumps
 lbump1 res b1 50p
@@ -14,7 +19,7 @@ cbump2 res_gnd vss 30f
 
 * Butterworth-Van Dyke model
 c0 top bot {c0}
-vkick top m0 pwl(0 0 5p {vkick})
+vkick top m0 pwl(0 0 5p {vkick} {thalf} {vkick} {thalf + 5p} 0)
 cm m0 m1 {cm}
 lm m1 m2 {lm}
 rm m2 bot {rm}

@@ -1,9 +1,9 @@
 Falrin spur for 20 mV at 50 MHz on vdd
+* Run by falrin.spur_bench, which first finds the core's steady amplitude at this corner and adds
+* .param astart, so the whole circuit starts settled.
 .include $ROOT/cells/falrin_analog.spice
 .include $ROOT/benches/resonator.inc
 .include $ROOT/cosim/falrin_seq_cosim.inc
-.param vdd=1.2
-.param astart=10m
 
 * supply feed with the ripple
 vsupply feed 0 {vdd}
@@ -17,14 +17,15 @@ vpd pdsrc 0 0
 .include $ROOT/benches/macro.inc
 
 .save v(res) v(clk_out) v(xana.vddf) v(clk_ready) v(vdd)
-.tran 10p 1000n 0 12p
+.tran 10p 600n 0 12p
+.meas tran settled_mv param='astart*1000'
 
 .control
 run
 
-* the sequencer cannot restart in one deck, so the run wakes from 10 mV and settles for three 2 Lm/Rm
+* qualified clock and the ripple at the pin over the measuring window
 meas tran t_ready when v(clk_ready)='vdd/2' rise=1
-meas tran vdd_pin_pp pp v(vdd) from=800n to=1000n
+meas tran vdd_pin_pp pp v(vdd) from=400n to=600n
 let vdd_pin_pp_mv = vdd_pin_pp * 1000
 echo "vdd_pin_pp_mv = $&vdd_pin_pp_mv"
 

@@ -5,7 +5,7 @@ Falrin wake-up from a 10 mV resonator amplitude
 .include $ROOT/benches/data/wake_shake.inc
 .param vdd=1.2
 .param astart=10m
-.param tstop=650n
+.param tstop=450n
 
 * shaken supply feed
 vsupply feed 0 {vdd}
@@ -38,7 +38,9 @@ echo "t_amp_ok_ns = $&t_amp_ok_ns"
 echo "t_ready_ns = $&t_ready_ns"
 meas tran vdd_pin_min min v(vdd)
 meas tran vdd_pin_max max v(vdd)
-meas tran idd_avg avg i(vsupply) from=600n to=650n
+let run_end = time[length(time) - 1]
+let current_from = run_end - 50e-9
+meas tran idd_avg avg i(vsupply) from=$&current_from to=$&run_end
 
 * hand the waveforms to the post script
 set wr_singlescale

@@ -1,17 +1,25 @@
 * Falrin Colpitts core
-.subckt falrin_core vdd vss res nbias ncas vgcore
+.subckt falrin_core vdd vss res icore ncas vgcore
 
 * oscillator device and feedback divider
-XM1 vdd res src vss sg13_lv_nmos w=480u l=0.13u ng=96 ad={480u*0.19u} as={480u*0.21u} pd={480u+96*0.38u} ps={480u+96*0.38u} $ 3.6 uA/um at 1.7 mA, gm/ID 18 for the slow corners' margin, kept short of the width where the 20 GHz loop rings at fast_hot
-XC1 res src cap_cmim w=23.4u l=23.4u $ 0.82 pF, about 1.1 pF with Cgs of M1
-XC2 src vss cap_cmim w=52u l=52u $ 4.1 pF with the tail drain, C2 about 4 C1 so the source swings 0.1 V, and the 20 GHz loop keeps a positive resistance
-XCW1 src vss cparasitic c=40f $ wide source strap to the tail
+XM1 vdd gate src vss sg13_lv_nmos w=480u l=0.13u ng=96 ad={480u*0.19u} as={480u*0.21u} pd={480u+96*0.38u} ps={480u+96*0.38u} $ 3.8 uA/um at 1.8 mA, gm/ID near 18 for the slow corners' margin
+XC1 gate src cap_cmim w=21.2u l=21.2u $ 0.67 pF, about 1 pF with Cgs of M1, the middle unit of the array's lower row
+XC2a src vss cap_cmim w=21.2u l=21.2u $ five units of C1's size, 3.4 pF, so the source swings about a quarter of the gate
+XC2b src vss cap_cmim w=21.2u l=21.2u $ unit
+XC2c src vss cap_cmim w=21.2u l=21.2u $ unit
+XC2d src vss cap_cmim w=21.2u l=21.2u $ unit
+XC2e src vss cap_cmim w=21.2u l=21.2u $ unit
 
-* cascoded tail, 1.7 mA from the 10 uA unit
-XMC src ncas tail vss sg13_lv_nmos w=340u l=0.13u ng=68 ad={340u*0.19u} as={340u*0.21u} pd={340u+68*0.38u} ps={340u+68*0.38u} $ 2 um per unit, keeps the mirror drain steady against the source swing
-XMT tail nbias vss vss sg13_lv_nmos w=560u l=1u ng=56 ad={560u*0.19u} as={560u*0.21u} pd={560u+56*0.38u} ps={560u+56*0.38u} $ 140 units, 1.7 mA because 10 um fingers carry about 1.3 times the current of the 4 um unit finger
+* cascoded tail mirrored 28:1 from the icore diode
+XMC src ncas tail vss sg13_lv_nmos w=480u l=0.13u ng=96 ad={480u*0.19u} as={480u*0.21u} pd={480u+96*0.38u} ps={480u+96*0.38u} $ 5 um per finger, wide so that its Vgs leaves the tail 10 mV more at slow_cold
+XMT tail icore vss vss sg13_lv_nmos w=560u l=1u ng=56 ad={560u*0.19u} as={560u*0.21u} pd={560u+56*0.38u} ps={560u+56*0.38u} $ 56 fingers, 1.8 mA at typ
+XMD dmid icore vss vss sg13_lv_nmos w=20u l=1u ng=2 ad={20u*0.19u} as={20u*0.21u} pd={20u+2*0.38u} ps={20u+2*0.38u} $ two tail fingers on one drain, in the middle of the tail's row
+XMDC icore ncas dmid vss sg13_lv_nmos w=10u l=0.13u ng=2 ad={10u*0.19u} as={10u*0.21u} pd={10u+2*0.38u} ps={10u+2*0.38u} $ low-voltage cascode in the cascode's row, so the diode sees about the tail's Vds
 
-* gate bias
-XRB vgcore res vss rhigh w=0.5u l=17u $ about 50 kOhm, 0.1 ohm added to Rm at the motional branch
-XCW2 res vss cparasitic c=20f $ resonator bump route
+* gate bias and damping
+XRDa res gate vss rsil w=31.25u l=0.5u $ four in parallel, 0.1 Ohm that damps the 20 GHz loop of C0, bumps and core, for about 2 % of the margin at the clock
+XRDb res gate vss rsil w=31.25u l=0.5u $ damping
+XRDc res gate vss rsil w=31.25u l=0.5u $ damping
+XRDd res gate vss rsil w=31.25u l=0.5u $ damping
+XRB vgcore gate vss rhigh w=0.5u l=17u $ about 50 kOhm, 0.1 ohm added to Rm at the motional branch
 .ends

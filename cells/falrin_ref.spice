@@ -1,5 +1,5 @@
 * Falrin bias reference
-.subckt falrin_ref vdd vss en enb nbias ncas pbias vgcore
+.subckt falrin_ref vdd vss en enb nbias ncas pbias vgcore icore
 
 * set the unit current
 XMN1 a1 nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ nbias diode, 10 uA at gm/ID 13
@@ -42,9 +42,22 @@ XMSP start en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad={0.5u*0.29u} as={0.5u*0.29u
 XCS start vdd cap_cmim w=8u l=8u $ 0.1 pF, keeps start at vdd through a supply ramp
 XMSR start nbias vss vss sg13_lv_nmos w=1u l=1u ad={1u*0.29u} as={1u*0.29u} pd={1u+0.58u} ps={1u+0.58u} $ quarter unit, disarms the injectors
 
-* add route loads
-XCW1 nbias vss cparasitic c=40f $ tail, detector and clamp taps
-XCW2 ncas vss cparasitic c=20f $ core cascode
-XCW3 pbias vss cparasitic c=30f $ buffer and detector sources
-XCW4 vgcore vss cparasitic c=20f $ core gate bias resistor
+* core bias current
+* The core's share is mirrored from a PMOS diode whose source hangs on rhigh, so the output sees the
+* diode's Vsg plus the rhigh drop. The drop grows at cold and at the slow corner (rhigh's negative
+* temperature coefficient and wide spread), which offsets most of the unit current's fall there.
+* The output's cascode has a bias of its own, a unit-current drop below vdd, because pcas would push
+* the output, with its larger overdrive, out of saturation at 1.08 V.
+XRK vdd kr vss rhigh w=1u l=6u $ about 8 kOhm, 85 mV at typ
+XMPX kg kg kr vdd sg13_lv_pmos w=16u l=2u ng=4 ad={16u*0.19u} as={16u*0.21u} pd={16u+4*0.38u} ps={16u+4*0.38u} $ unit diode
+XMNCX kg ncas kn vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ unit cascode
+XMNX kn nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit sink
+XMPK k1 kg vdd vdd sg13_lv_pmos w=44u l=2u ng=11 ad={44u*0.19u} as={44u*0.21u} pd={44u+11*0.38u} ps={44u+11*0.38u} $ 63 uA into the core's diode at typ, 55 uA at slow_cold, 73 uA at fast_hot
+XMPCK icore kc k1 vdd sg13_lv_pmos w=44u l=0.5u ng=11 ad={44u*0.19u} as={44u*0.21u} pd={44u+11*0.38u} ps={44u+11*0.38u} $ cascode
+XRKC vdd kt vss rppd w=0.5u l=73u $ 38 kOhm, 0.3 V for the output at slow_cold
+XMPKR kc kc kt vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ replica of the cascode at its current density
+XMNKR kc nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit sink
+XMKP kg en vdd vdd sg13_lv_pmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={1u+0.58u} ps={1u+0.58u} $ holds the output off in power-down
+XMKN icore enb vss vss sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={1u+0.58u} ps={1u+0.58u} $ empties the core's diode and tail gate in power-down
+
 .ends

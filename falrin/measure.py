@@ -80,6 +80,16 @@ def phase_sidebands_dbc(edges, offset_hz, min_periods=4):
     return 20 * np.log10(upper / carrier), 20 * np.log10(lower / carrier)
 
 
+def edge_movement(edges, offset_hz, carrier_hz):
+    """Peak edge displacement in seconds of a clock phase-modulated at offset_hz.
+
+    A small phase modulation of peak beta puts each sideband at beta / 2 of the carrier, and beta
+    is 2 pi carrier_hz times the peak displacement. The larger sideband is taken.
+    """
+    beta = 2 * 10 ** (max(phase_sidebands_dbc(edges, offset_hz)) / 20)
+    return beta / (2 * np.pi * carrier_hz)
+
+
 def pulses(time, value, supply, start=None, stop=None):
     """Duty in percent and the narrowest high or low pulse in percent of the mean period.
 

@@ -8,12 +8,14 @@ import sys
 import numpy as np
 
 from falrin.resonator import natural_mode
-from falrin.measure import crossings, phase_sidebands_dbc, pulses, pushing_ppm_per_v, trapezoidal_frequency
+from falrin.measure import crossings, edge_movement, phase_sidebands_dbc, pulses, pushing_ppm_per_v, trapezoidal_frequency
 from falrin.waves import MeasureError, read_wrdata
 
 F_NOMINAL = 2.148e9
 START_CYCLES = 20
 OPENING_POINTS = 5
+PUSH_WINDOW = 350e-9
+SPUR_WINDOW = 400e-9, 600e-9
 
 
 def folder():
@@ -95,10 +97,10 @@ def push():
         supply = logged(f"push_point_{point}")
         stated = logged(f"settled_mv_{point}") * 1e-3
         start_amplitude(time, res, stated)
-        slope, amplitude = amplitude_slope(time, res, 350e-9, time[-1])
-        frequency, _ = trapezoidal_frequency(time, res, float(np.mean(res[time > 350e-9])), start=350e-9)
-        rail = float(np.mean(wave["v(vddf)"][time > 350e-9]))
-        duty, _, _ = pulses(time, wave["v(clk_int)"], rail, start=350e-9)
+        slope, amplitude = amplitude_slope(time, res, PUSH_WINDOW, time[-1])
+        frequency, _ = trapezoidal_frequency(time, res, float(np.mean(res[time > PUSH_WINDOW])), start=PUSH_WINDOW)
+        rail = float(np.mean(wave["v(vddf)"][time > PUSH_WINDOW]))
+        duty, _, _ = pulses(time, wave["v(clk_int)"], rail, start=PUSH_WINDOW)
         print(f"f_mhz_{point} = {frequency / 1e6:.5f}")
         print(f"amplitude_mv_{point} = {amplitude * 1e3:.1f}")
         print(f"amp_slope_pct_{point} = {slope:.4f}")
@@ -115,8 +117,8 @@ def push():
 def spur():
     wave = read_wrdata(folder() / "spur.txt", ["v(res)", "v(clk_out)", "v(xana.vddf)", "v(clk_ready)"])
     time = wave["time"]
-    start_amplitude(time, wave["v(res)"], 10e-3)
-    start, stop = 800e-9, 1000e-9
+    start_amplitude(time, wave["v(res)"], logged("settled_mv") * 1e-3)
+    start, stop = SPUR_WINDOW
     window = (time >= start) & (time <= stop)
     slope, amplitude = amplitude_slope(time, wave["v(res)"], start, stop)
     print(f"amplitude_mv = {amplitude * 1e3:.1f}")
@@ -265,6 +267,43 @@ def resonator_check():
     print(f"kick_error_worst_pct = {worst_kick:.3f}")
 
 
+def buf_shake():
+    worst_pulse, worst_duty = 100.0, 0.0
+    for amplitude in ("0.15", "0.22"):
+        wave = read_wrdata(folder() / f"buf_shake_{amplitude}", ["v(clk_out)", "v(vddf)", "v(res)"])
+        time, clock = wave["time"], wave["v(clk_out)"]
+        window = time >= 50e-9
+        rail = float(np.mean(wave["v(vddf)"][window]))
+        seen = np.ptp(wave["v(res)"][window]) / 2
+        if abs(seen / float(amplitude) - 1) > 0.2:
+            raise MeasureError(f"res carries {seen * 1e3:.1f} mV, not within 20 % of {float(amplitude) * 1e3:.0f} mV")
+        duty, narrowest, period = pulses(time, clock, rail, start=50e-9)
+        cycles = int(np.ptp(time[window]) / period)
+        if cycles < 200:
+            raise MeasureError(f"only {cycles} cycles in the window, need 200")
+        label = amplitude.replace(".", "p")
+        print(f"res_mv_{label} = {seen * 1e3:.1f}")
+        print(f"duty_pct_{label} = {duty:.2f}")
+        print(f"min_pulse_pct_{label} = {narrowest:.2f}")
+        worst_pulse = min(worst_pulse, narrowest)
+        worst_duty = max(worst_duty, abs(duty - 50))
+    print(f"min_pulse_pct = {worst_pulse:.2f}")
+    print(f"duty_error_pct = {worst_duty:.2f}")
+
+
+def chain_ripple():
+    ripple, frequency, offset = 20e-3, 2.148e9, 50e6
+    wave = read_wrdata(folder() / "chain_ripple", ["v(clk_out)", "v(vddf)"])
+    time = wave["time"]
+    window = (time >= 100e-9) & (time <= 200e-9)
+    rail = float(np.mean(wave["v(vddf)"][window]))
+    edges = crossings(time[window], wave["v(clk_out)"][window], rail / 2)
+    movement = edge_movement(edges, offset, frequency)
+    print(f"path_spur_dbc = {max(phase_sidebands_dbc(edges, offset)):.2f}")
+    print(f"edge_movement_ps = {movement * 1e12:.3f}")
+    print(f"path_ps_per_v = {movement / ripple * 1e12:.2f}")
+
+
 def current():
     wave = read_wrdata(folder() / "current.txt", ["v(res)"])
     print(f"start_mv = {start_amplitude(wave['time'], wave['v(res)'], 0.4) * 1e3:.1f}")
@@ -281,6 +320,8 @@ def main(argv):
         "pd_opening": pd_opening,
         "resonator_check": resonator_check,
         "current": current,
+        "buf_shake": buf_shake,
+        "chain_ripple": chain_ripple,
     }
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m falrin.post {{{'|'.join(benches)}}}", file=sys.stderr)

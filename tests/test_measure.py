@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from falrin.measure import crossings, phase_sidebands_dbc, pulses, pushing_ppm_per_v, trapezoidal_frequency
+from falrin.measure import crossings, edge_movement, phase_sidebands_dbc, pulses, pushing_ppm_per_v, trapezoidal_frequency
 from falrin.waves import MeasureError, read_wrdata
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -56,6 +56,24 @@ def test_truncated_waveform_fails():
     edges = modulated_edges(3e-3, periods=20)
     with pytest.raises(MeasureError):
         phase_sidebands_dbc(edges[: len(edges) // 8], 50e6)
+
+
+def test_edge_movement_known():
+    peak = 0.5e-12
+    edges = modulated_edges(2 * np.pi * F0 * peak)
+    assert edge_movement(edges, 50e6, F0) == pytest.approx(peak, rel=0.02)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_edge_movement_either_sign(sign):
+    edges = modulated_edges(2 * np.pi * F0 * 0.2e-12, sign=sign)
+    assert edge_movement(edges, 50e6, F0) == pytest.approx(0.2e-12, rel=0.02)
+
+
+def test_edge_movement_truncated_fails():
+    edges = modulated_edges(1e-3)
+    with pytest.raises(MeasureError):
+        edge_movement(edges[: len(edges) // 8], 50e6, F0)
 
 
 # frequency correction

@@ -1,0 +1,100 @@
+"""Spur bench: settle the core at this corner, then run the whole circuit from that amplitude.
+
+The sequencer's co-simulation cannot restart inside one ngspice deck, so the search for the steady
+amplitude runs in decks of its own before the whole-circuit deck.
+"""
+
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+from falrin import post
+from falrin.waves import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TRIALS = (0.3, 0.8)
+SECANT_STEPS = 3
+
+
+def expand(path):
+    """Text of a bench file with its project includes written out, since ngspice does not expand $ROOT
+    inside a model's arguments (the sequencer's image path)."""
+    lines = []
+    for line in path.read_text().splitlines():
+        found = re.match(r"^\.include \$ROOT/(\S+)$", line)
+        lines.append(expand(ROOT / found.group(1)) if found else line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def deck(body, folder, name, amplitude):
+    """Write a deck of the kit header, the cells under test and a bench body, started at amplitude."""
+    title, rest = expand(ROOT / "benches" / body).split("\n", 1)
+    path = folder / f"{name}.sp"
+    path.write_text(f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+                    f".param astart={amplitude:.6g}\n{rest}\n")
+    return path
+
+
+def ngspice(path, folder):
+    """Run one deck in batch mode and return its log, failing on any ngspice error."""
+    environment = dict(os.environ, ROOT=str(ROOT))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=environment, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{path.stem}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?m)^Error|mismatched XSPICE/co-simulator", log):
+        raise MeasureError(f"{path.name}: ngspice failed, see {path.stem}.log")
+    return log
+
+
+def growth(folder, step, amplitude):
+    """Envelope growth rate in 1/s from a start at amplitude."""
+    log = ngspice(deck("spur_settle.sp", folder, f"settle_{step}", amplitude), folder)
+    found = re.findall(r"(?m)^growth_per_s\s*=\s*(\S+)", log)
+    if not found:
+        raise MeasureError(f"settle_{step}: no growth rate printed")
+    rate = float(found[-1])
+    print(f"settle step {step}: {amplitude * 1e3:.1f} mV grows at {rate:.4g} per second")
+    return rate
+
+
+def settled_amplitude(folder):
+    """Secant search, in log amplitude, for the amplitude at which the envelope stands still."""
+    points = [(amplitude, growth(folder, step, amplitude)) for step, amplitude in enumerate(TRIALS, start=1)]
+    for step in range(len(TRIALS) + 1, len(TRIALS) + SECANT_STEPS + 1):
+        (before, rate_before), (last, rate_last) = points[-2:]
+        if rate_last == rate_before:
+            raise MeasureError("the growth rate did not change between two trials")
+        amplitude = last * math.exp(-rate_last * math.log(last / before) / (rate_last - rate_before))
+        if not 0.05 < amplitude < 1.5:
+            raise MeasureError(f"the search left the range of a running core at {amplitude:.3f} V")
+        if step == len(TRIALS) + SECANT_STEPS:
+            return amplitude
+        points.append((amplitude, growth(folder, step, amplitude)))
+    raise MeasureError("no steady amplitude found")
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    try:
+        amplitude = settled_amplitude(folder)
+        print(f"settled_mv = {amplitude * 1e3:.2f}")
+        log = ngspice(deck("spur.sp", folder, "run", amplitude), folder)
+        (folder / "run.log").write_text(log)
+        for line in log.splitlines():
+            if re.match(r"^(t_ready|vdd_pin_pp_mv)\s*=", line):
+                print(line)
+        post.spur()
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    except MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

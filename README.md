@@ -1,30 +1,41 @@
 # Falrin
 
 Falrin is a hard-macro reference oscillator for IHP SG13G2. A single-ended NMOS Colpitts core sustains a
-flip-chip BAW resonator near 2.149 GHz, a squaring buffer turns the sine into a rail-to-rail clock, and a
+flip-chip BAW resonator near 2.150 GHz, a squaring buffer turns the sine into a rail-to-rail clock, and a
 SystemVerilog sequencer opens the output only after the amplitude detector has seen a healthy oscillation for
 64 output cycles. The macro runs from a shared 1.08 to 1.32 V rail over -20 to 85 C.
 
 ```
-                 vdd ──┬──────────────┬───────────────┬────────────────────────┐
-                       │              │               │                        │
-  BAW ── res ── falrin_core      falrin_det       falrin_buf ── vddf ── falrin_gate ── clk_out
-  (bench)        │   ▲               │ amp_ok        │ first stage  │ clk_int   │  ▲     │ clk_div
-                 │   │ bias          ▼               │ on vdd       ▼           │  │     ▼
-             falrin_ref ◄── falrin_pd ◄── pd_a ── falrin_seq (SystemVerilog) ──┘ clk_en, clk_ready
+                 vdd ──┬──────────────┬─────────────────────┬──────────────────────────┐
+                       │              │                     │ 25 Ohm, 1 nF             │
+  BAW ── res ── falrin_core      falrin_det       falrin_buf ◄── vddm ── 25 Ohm, 1 nF ── vddf
+  (bench)        │   ▲               │ amp_ok        │ first stage on vddm, chain on vddf  │
+                 │   │ icore         ▼               ▼ clk_int                             ▼
+             falrin_ref ◄── falrin_pd ◄── pd_a    falrin_gate ── clk_out, clk_div ◄────────┘
+                                          ▲              ▲ clk_en
+                                          └──── falrin_seq (SystemVerilog) ──► clk_ready
 ```
 
 | Block | File | Contents |
 |---|---|---|
-| falrin_core | `cells/falrin_core.spice` | NMOS Colpitts device, MIM feedback divider, cascoded 1.7 mA tail |
-| falrin_ref | `cells/falrin_ref.spice` | beta multiplier with start-up, bias lines nbias, ncas, pbias, vgcore |
+| falrin_core | `cells/falrin_core.spice` | NMOS Colpitts device, MIM feedback divider, cascoded 1.8 mA tail mirrored from its own diode |
+| falrin_ref | `cells/falrin_ref.spice` | beta multiplier with start-up, bias lines nbias, ncas, pbias, vgcore, and the core's current icore |
 | falrin_det | `cells/falrin_det.spice` | follower peak detector, replica threshold, five-transistor comparator, enable delay |
-| falrin_buf | `cells/falrin_buf.spice` | AC-coupled current-limited first stage with replica bias, inverters on vddf |
+| falrin_buf | `cells/falrin_buf.spice` | AC-coupled current-limited first stage on vddm with its own bias, replica-biased inverters on vddf |
 | falrin_gate | `cells/falrin_gate.spice` | full-rate retimer, glitch-free AND, output driver, divide-by-4 prescaler |
-| falrin_pd | `cells/falrin_pd.spice` | enable drivers, bias clamps, header of the filtered rail with its decoupling |
+| falrin_pd | `cells/falrin_pd.spice` | enable drivers, bias clamps, header and two RC sections of the filtered rails |
 | falrin_decap | `cells/falrin_decap.spice` | damped decoupling on vdd |
 | falrin_analog | `cells/falrin_analog.spice` | analog top that joins the blocks |
 | falrin_seq | `rtl/falrin_seq.sv` | wake-up sequencer, run with the transistors through d_cosim |
+
+The core, the reference and the detector are drawn (`layout/`). The kit's KLayout PCells draw each device and
+one gdstk script a block places and wires them.
+
+| Block | Size | Picture |
+|---|---|---|
+| falrin_core | 82.0 x 86.7 um | `doc/layout_falrin_core.png` |
+| falrin_ref | 88.9 x 92.7 um | `doc/layout_falrin_ref.png` |
+| falrin_det | 112.9 x 53.3 um | `doc/layout_falrin_det.png` |
 
 ## Ports
 
@@ -79,16 +90,17 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | Command | What it does |
 |---|---|
-| `make typical` | the whole oscillator at typical, waking from a 10 mV resonator amplitude |
-| `make test` | the measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make typical` | the whole oscillator at typical, waking from a 10 mV resonator amplitude, no mismatch samples |
+| `make corners` | the block benches at the four corners and three crossings (`corners/crossings.toml`), and 50 mismatch samples of the detector's threshold with the seed named detector_mismatch |
+| `make layout` | draws the core, reference and detector into `build/gds/`, then DRC, LVS and C-only extraction of each (`signoff/falrin_core.toml`, `falrin_ref.toml`, `falrin_det.toml`) |
 | `make wake VDD=1.08 T=85` | replays one wake-up at that supply and temperature (process from `CORNER`, default typ) |
+| `make test` | the measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make tables` | regenerates the gm/ID tables in `tables/` |
 | `make shake` | regenerates the seeded supply shake of the wake bench |
 
-The targets `make corners`, `make layout`, `make model` and `make datasheet` are not built yet. They say so and
-exit non-zero.
+The targets `make model` and `make datasheet` are not built yet. They say so and exit non-zero.
 
-Python 3 with numpy, scipy and pytest runs the measurement code (`pip install -r requirements.txt`).
+Python 3 with numpy, scipy and pytest runs the measurement code, and gdstk places the layout (`pip install -r requirements.txt`). KLayout, Magic and netgen must be on your PATH for the layout.
 
 ## Verification
 
