@@ -2,7 +2,8 @@
 * The deck supplies vdd (through its feed), pdsrc and the .param astart.
 
 * resonator, kicked to astart at t = 0
-xres res 0 0 falrin_resonator astart={astart} cload=1.1p
+* The kick divides by the load at res, 0.98 pF from the core's 2150.6 MHz at typ.
+xres res 0 0 falrin_resonator astart={astart} cload=0.98p
 
 * power-down pin through a driver resistance
 rpd pdsrc pd 1k

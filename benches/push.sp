@@ -79,7 +79,7 @@ foreach supply 1.08 1.2 1.32
   * restart at that amplitude and keep the measuring window
   alterparam astart = $&settled
   reset
-  tran 10p 550n 0 12p
+  tran 10p 650n 0 12p
   wrdata push_$&points v(res) v(xcore.src) v(clk_int) v(vddf)
   echo "push_point_$&points = $supply"
 end

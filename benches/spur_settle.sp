@@ -20,7 +20,7 @@ xbuf 0 vddm vddf res nbias clk_int falrin_buf
 xgate vddf 0 clk_int clk_en amp_ok_low clk_out clk_div falrin_gate
 xdecap vdd 0 falrin_decap
 cload clk_out 0 50f
-xres res 0 0 falrin_resonator astart={astart} cload=1.1p
+xres res 0 0 falrin_resonator astart={astart} cload=0.98p
 
 .save v(res)
 .tran 10p 80n 0 12p

@@ -14,7 +14,7 @@ from falrin.waves import MeasureError, read_wrdata
 F_NOMINAL = 2.148e9
 START_CYCLES = 20
 OPENING_POINTS = 5
-PUSH_WINDOW = 350e-9
+PUSH_WINDOW = 450e-9
 SPUR_WINDOW = 400e-9, 600e-9
 
 
@@ -26,15 +26,24 @@ def folder():
 
 
 def start_amplitude(time, res, stated):
-    """Mean amplitude at res over the first 20 cycles, which must be within 20 % of the stated start."""
+    """Amplitude at res at t = 0, which must be within 20 % of the stated start.
+
+    The amplitude of each of the 20 cycles after the kick's half period is fitted with an exponential
+    and read back at t = 0, so the core's growth over the window does not count as a start error.
+    """
     period = 1 / F_NOMINAL
-    cycles = []
-    for k in range(START_CYCLES):
-        part = res[(time >= 0.2e-9 + k * period) & (time < 0.2e-9 + (k + 1) * period)]
+    starts, cycles = [], []
+    for k in range(1, START_CYCLES + 1):
+        begin = 0.2e-9 + k * period
+        part = res[(time >= begin) & (time < begin + period)]
         if len(part) < 4:
-            raise MeasureError(f"cycle {k + 1} of the start has only {len(part)} points")
+            raise MeasureError(f"cycle {k} of the start has only {len(part)} points")
+        starts.append(begin + period / 2)
         cycles.append(np.ptp(part) / 2)
-    amplitude = float(np.mean(cycles))
+    if min(cycles) <= 0:
+        raise MeasureError("the start has a cycle with no swing")
+    slope, offset = np.polyfit(starts, np.log(cycles), 1)
+    amplitude = float(np.exp(offset))
     if abs(amplitude / stated - 1) > 0.2:
         raise MeasureError(f"start amplitude {amplitude * 1e3:.2f} mV is not within 20 % of {stated * 1e3:.2f} mV")
     return amplitude
