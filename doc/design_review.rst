@@ -107,9 +107,9 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
      - Two RC sections of 25 Ohm and 1 nF in place of one, the first stage on the middle rail ``vddm``, and
        a 1.6 MHz low-pass on the buffer's nbias tap, which carried 0.83 mV of the ripple into the first
        stage.
-     - ``spur`` at slow_cold reads -44.2 dBc, started at the settled amplitude (schematic, single run
-       ``build/work/lead/sp4``). ``chain_ripple`` reads 1.5 to 9.8 ps/V referred to the pin (0.20 ps for
-       20 mV at slow_cold). ``chain_psv`` still reads 196 to 926 ps/V of ``vddf`` and stays listed.
+     - ``spur`` reads -46.0 dBc at slow_cold and -56.6 dBc at best, started at the settled amplitude (CI of
+       bb8686c, core and detector extracted). ``chain_ripple`` reads 1.6 to 9.8 ps/V referred to the pin.
+       ``chain_psv`` still reads 196 to 926 ps/V of ``vddf`` and stays listed.
    * - R3.2
      - The clock path skipped pulses at slow_cold under the rail shake, and at 0.22 V at ``res`` in steady
        state.
@@ -117,8 +117,9 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
      - The first stage runs on ``vddm`` from a local PMOS bias fed by a vss-referred unit, so its output
        level no longer follows vdd. Its current rose from 160 to 240 uA and the AC-coupled inverters
        were widened for gain at ss and -20 C.
-     - ``buf_shake`` (shake, 215 cycles at 0.15 and 0.22 V at ``res``) reads 44.9 % at slow_cold and 45.4 to
-       49.2 % elsewhere. ``wake`` reads 44.0 % at slow_cold (schematic).
+     - ``buf_shake`` (shake, 215 cycles at 0.15 and 0.22 V at ``res``) reads 44.9 % at slow_cold and up to
+       49.2 % elsewhere, and ``wake`` 46.4 % at slow_cold (CI of bb8686c). ``wake_release`` at slow_cold
+       does not open the gate after a release, which is listed.
    * - R3.3
      - The core's current and amplitude fell at cold, so the margin n was 3.10 at slow_cold.
      - moderate
@@ -134,8 +135,8 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
        runs. The kick leaves no DC offset at ``res``, which had relaxed through the gate bias resistor
        for hundreds of ns. ``spur`` runs the search in decks of its own, because the sequencer cannot
        restart inside one deck.
-     - ``push`` drifts 0.045 to 0.054 % per 100 ns at slow_cold and fast_hot, and ``spur`` -0.012 % at
-       slow_cold (schematic).
+     - ``push`` drifts 0.018 to 0.075 % per 100 ns (CI of bb8686c), and ``spur`` -0.012 % at slow_cold
+       (single run in the work tree).
    * - R3.5
      - amp_ok pulsed when pd rose while amp_ok was low.
      - moderate
@@ -159,13 +160,13 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
      - The sequencer's clock-to-output spread was fixed at 10 ps in the co-simulation.
      - moderate
      - The wake bench takes the delay as a parameter.
-     - ``wake_launch`` with 0.17 and 0.39 ns at slow_cold and fast_hot reads 44.1 to 48.0 % (schematic).
+     - ``wake_launch`` with 0.17 and 0.39 ns at slow_cold and fast_hot reads 46.4 to 48.0 % (CI of bb8686c).
    * - R3.9
      - The extraction and the new runs could double CI.
      - serious
      - The core is signed off on Magic's netlist with its fingers merged (27.5 s against 70.6 s of CPU
        for ``core_modes``), wake runs end at 450 ns, and spur and push start settled.
-     - CI's wall time and the tally of printed CPU time are in the README.
+     - CI of bb8686c took 1,912 s on 8 cores, and the printed CPU time adds up to about 13,800 s (README).
    * - R3.10
      - The spur budget left out the core's own share, so the chain on ``vddf`` had to move four times less.
      - serious

@@ -50,36 +50,51 @@ one gdstk script a block places and wires them.
 
 ## Results
 
-The figures below come from `signoff run signoff/falrin.toml` inside `.ci/run` on a fresh clone of this
-version, on the schematic (no layout is drawn yet). That run ended SIGNOFF OPEN and took 1,713 s of wall time
-on 8 cores. CI leaves the whole table in `build/signoff/falrin/spec/table.md`.
-Rows not met are listed with their reason in `signoff/pending`.
+The figures below come from `signoff run` inside `.ci/run` on a fresh clone of commit bb8686c, with the core
+and the detector simulated from their C-only extraction (the core's fingers merged) and the other blocks,
+the reference included, from their schematics. signoff labels such a mixed run "on the schematic". That run
+ended SIGNOFF OPEN for `signoff/falrin.toml` and SIGNOFF PASS for the three drawn blocks, and took 1,912 s of
+wall time on 8 cores. CI leaves the whole table in `build/signoff/falrin/spec/table.md`, and rows not met are
+listed with their reason in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Clock frequency, typical (wake) | 2115.8 to 2173.1 MHz | 2148.4 MHz | typ | met |
-| Clock frequency, every corner (wake) | 2115.8 to 2173.1 MHz | 2142.0 to 2149.3 MHz | slow_cold, fast_hot | met, see note |
-| Wake-up from 10 mV to clk_ready (wake) | 400 ns | 295.5 ns | slow_hot | met |
-| Wake-up from 10 mV, 12 mismatch samples (wake) | 400 ns | 264.4 ns | typ | met |
-| Duty cycle into 50 fF (wake) | 45 to 55 % | 53.2 % | slow_cold | met |
-| Narrowest pulse at wake-up (wake) | 40 % | 6.1 % | slow_cold | not met |
-| Narrowest pulse at power-down (powerdown) | 40 % | 47.3 % | slow_hot | met |
-| Supply pushing (push) | 150 ppm/V | 94.9 ppm/V | fast_hot | met |
-| Spur at 50 MHz (spur) | -40 dBc | -36.1 dBc | slow_cold | not met |
-| Running current (current) | 3.2 mA | 2.91 mA | typ | met |
-| Power-down current (pd_current) | 2 uA | 0.54 uA | fast_hot | met |
-| Reference start-up (ref_startup) | 2000 ns | 417 ns | slow_hot | met |
-| Reference loop gain (ref_loop) | -3 dB | -7.8 dB | fast_hot | met |
-| Buffer bias loop phase margin (buf_loop) | 45 deg | 95.0 deg | slow_cold | met |
-| Core amplitude, motional branch removed (core_modes) | 5 mV | 1.26 mV | fast_hot | met |
+| Clock frequency, typical (wake) | 2115.8 to 2173.1 MHz | 2150.6 MHz | typ | met |
+| Clock frequency, every corner (wake) | 2115.8 to 2173.1 MHz | 2149.8 to 2151.5 MHz | slow_cold, fast_hot | met, see note |
+| Wake-up from 10 mV to clk_ready (wake) | 400 ns | 251.0 ns | slow_hot | met |
+| Wake-up from 10 mV, 12 mismatch samples (wake) | 400 ns | 245.9 ns | typ | met |
+| Duty cycle into 50 fF (wake) | 45 to 55 % | 51.5 % | slow_cold | met |
+| Narrowest pulse at wake-up (wake) | 40 % | 46.4 % | slow_cold | met |
+| Narrowest pulse, sequencer launch 0.17 and 0.39 ns (wake_launch) | 40 % | 46.4 % | slow_cold | met |
+| Narrowest pulse at power-down (powerdown) | 40 % | 46.2 % | slow_hot | met |
+| Narrowest pulse after a power-down release (wake_release) | 40 % | no value | slow_cold | not met, the gate never opens |
+| Supply pushing (push) | 150 ppm/V | 88.0 ppm/V | fast_hot | met |
+| Spur at 50 MHz (spur) | -40 dBc | -46.0 dBc | slow_cold | met |
+| Running current (current) | 3.2 mA | 3.12 mA | typ | met |
+| Power-down current (pd_current) | 2 uA | 0.57 uA | fast_hot | met |
+| Reference start-up (ref_startup) | 2000 ns | 69 ns | slow_hot | met |
+| Reference loop gain (ref_loop) | -3 dB | -7.7 dB | fast_hot | met |
+| Buffer bias loop phase margin (buf_loop) | 45 deg | 95.1 deg | slow_cold | met |
+| Core amplitude, motional branch removed (core_modes) | 5 mV | 0.006 mV | fast_hot | met |
+| Core margin n (core_modes) | 3.3 | 3.32 | slow_hot | met |
+| Clock path under the rail shake (buf_shake) | 40 % | 44.9 % | slow_cold | met |
+| Clock path per volt of 50 MHz ripple at the pin (chain_ripple) | 45 ps/V | 9.8 ps/V | slow_cold | met |
+| amp_ok threshold, 12 mismatch samples (det_threshold) | 120 to 200 mV | 131.4 mV | typ | met |
+| Core amplitude slope against vdd (core_headroom) | 0.05 V/V | 0.106 V/V | fast_hot | not met |
+| First stage against its own rail (first_stage) | 20 ps/V | 50.7 ps/V | slow_cold | not met |
+| Chain against vddf (chain_psv) | 45 ps/V | 926 ps/V | slow_cold | not met |
 | Sequencer bench and reset test (logic) | 0 | 0 | RTL | met |
 | Sequencer slack and routing (flow) | 0 ns, 0 | 0.12 ns setup, 0.07 ns hold, 0 violations | slow and fast | met |
+| DRC, LVS and extraction of falrin_core, falrin_ref, falrin_det | pass | pass | | met |
 | Model wake-up, model agreement, phase noise | | | | not built |
 
-Note that the clock at slow_cold reads 2142.0 MHz because it skips pulses in its first cycles after the gate
-opens, the same fault that the narrowest-pulse row catches. The clock runs about 1.54 % above 2115.8 MHz,
-because a Colpitts core oscillates above the resonator's series resonance for any finite load, and this is
-listed as unmet.
+The clock runs about 1.65 % above 2115.8 MHz, because a Colpitts core oscillates above the resonator's series
+resonance for any finite load, and this is listed as unmet. The corners and crossings of the block benches and
+the detector's 50 mismatch samples are in `doc/corners.md`.
+
+The printed CPU time of that run adds up to about 13,800 s: push 3,766 s (4 runs), wake 3,462 s (16 runs),
+spur 1,592 s (4 runs with their settling decks), core_headroom 1,386 s (2 runs), wake_launch 682 s,
+and under 500 s for each other bench. The run took 32 minutes of wall time against the 30-minute aim.
 
 ## Using it
 
