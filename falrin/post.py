@@ -42,7 +42,7 @@ def start_amplitude(time, res, stated):
         cycles.append(np.ptp(part) / 2)
     if min(cycles) <= 0:
         raise MeasureError("the start has a cycle with no swing")
-    slope, offset = np.polyfit(starts, np.log(cycles), 1)
+    _, offset = np.polyfit(starts, np.log(cycles), 1)
     amplitude = float(np.exp(offset))
     if abs(amplitude / stated - 1) > 0.2:
         raise MeasureError(f"start amplitude {amplitude * 1e3:.2f} mV is not within 20 % of {stated * 1e3:.2f} mV")
@@ -301,13 +301,13 @@ def buf_shake():
 
 
 def chain_ripple():
-    ripple, frequency, offset = 20e-3, 2.148e9, 50e6
+    ripple, offset = 20e-3, 50e6
     wave = read_wrdata(folder() / "chain_ripple", ["v(clk_out)", "v(vddf)"])
     time = wave["time"]
     window = (time >= 100e-9) & (time <= 200e-9)
     rail = float(np.mean(wave["v(vddf)"][window]))
     edges = crossings(time[window], wave["v(clk_out)"][window], rail / 2)
-    movement = edge_movement(edges, offset, frequency)
+    movement = edge_movement(edges, offset, F_NOMINAL)
     print(f"path_spur_dbc = {max(phase_sidebands_dbc(edges, offset)):.2f}")
     print(f"edge_movement_ps = {movement * 1e12:.3f}")
     print(f"path_ps_per_v = {movement / ripple * 1e12:.2f}")

@@ -83,7 +83,6 @@ def main():
         amplitude = settled_amplitude(folder)
         print(f"settled_mv = {amplitude * 1e3:.2f}")
         log = ngspice(deck("spur.sp", folder, "run", amplitude), folder)
-        (folder / "run.log").write_text(log)
         for line in log.splitlines():
             if re.match(r"^(t_ready|vdd_pin_pp_mv)\s*=", line):
                 print(line)
