@@ -17,7 +17,7 @@ include mk/logic.mk
 all: build
 
 # Build everything the benches load
-build: $(COSIM_VVP) $(LAYOUT_GDS) build/merged/falrin_core.spice
+build: $(COSIM_VVP) $(SEQ_SPICE) $(LAYOUT_GDS) build/merged/falrin_core.spice build/merged/falrin_ref.spice
 
 # Run the measurement tests, then sign-off on every configuration
 test: build pytest signoff
@@ -43,7 +43,7 @@ wake: build
 	signoff sim signoff/falrin.toml wake --corner $(CORNER) --samples 0 --at vdd=$(VDD) --at temp=$(T)
 
 # Draw the core, reference and detector, then DRC, LVS and extraction of each
-layout: $(LAYOUT_GDS) build/merged/falrin_core.spice
+layout: $(LAYOUT_GDS) build/merged/falrin_core.spice build/merged/falrin_ref.spice
 	@status=0; for cell in $(LAYOUT_CELLS); do \
 	  signoff run signoff/$$cell.toml | tee build/signoff-$$cell.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
@@ -52,10 +52,14 @@ layout: $(LAYOUT_GDS) build/merged/falrin_core.spice
 build/gds/%.gds: layout/%.py layout/draw.py layout/pcells.py
 	python3 layout/$*.py $@
 
-# Merge the core's gate fingers in Magic's netlist, which signoff then reads as the extraction
+# Merge the gate fingers in Magic's netlists, which signoff then reads as the extraction
 build/merged/falrin_core.spice: build/gds/falrin_core.gds layout/merge_fingers.py
 	signoff extract signoff/falrin_core.toml falrin_core -D netlist= --out build/signoff/extract_core --to build/magic
 	python3 layout/merge_fingers.py build/magic/falrin_core.spice $@
+
+build/merged/falrin_ref.spice: build/gds/falrin_ref.gds layout/merge_fingers.py
+	signoff extract signoff/falrin_ref.toml falrin_ref --out build/signoff/extract_ref --to build/magic
+	python3 layout/merge_fingers.py build/magic/falrin_ref.spice $@
 
 # Block benches at the PVT corners and the crossings, and the detector's mismatch
 # The detector draw uses the seed named detector_mismatch.
@@ -67,8 +71,16 @@ corners: build
 	signoff sim signoff/falrin.toml det_threshold --corner typ --samples 50 --seed $(DETECTOR_MISMATCH_SEED) -j $(JOBS) \
 	  --out build/corners/detector_mismatch
 
-model datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# Fit the model at the four corners, then rerun it on another resonator, e.g. make model MODEL_ARGS="--rm 1.2"
+MODEL_ARGS ?=
+model: build
+	signoff sim signoff/falrin.toml model --corner typ,slow_hot,slow_cold,fast_hot --samples 0 -j $(JOBS) --out build/model
+	python3 -m falrin.model build/model/spec/model/*/model_fit.json $(MODEL_ARGS)
+
+# Datasheet from the last whole sign-off and make corners, neither of which it starts
+datasheet:
+	@test -f build/signoff/falrin/report.json || { echo "make datasheet: no sign-off run in build/signoff/falrin; run make signoff first" >&2; exit 1; }
+	python3 scripts/datasheet.py --input build/signoff/falrin --blocks build/signoff --corners build/corners --readme README.md
 
 # Regenerate committed tables and supply shake
 tables:

@@ -5,58 +5,45 @@
 XMNCK ckb clk_int vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ one stage from clk_int keeps the clock pair skew near 20 ps
 XMPCK ckb clk_int vddf vddf sg13_lv_pmos w=4u l=0.13u ng=1 ad={4u*0.34u} as={4u*0.34u} pd={2*4u+0.68u} ps={2*4u+0.68u} $ one stage from clk_int keeps the clock pair skew near 20 ps
 
-* While amp_ok is low every register is cleared and the enable latch is closed. amp_ok is a
-* vdd level, which only turns the reset pull-ups harder off.
+* While amp_ok is low the select and capture registers are cleared and the enable latch is
+* closed. amp_ok is a vdd level, which only turns the reset pull-ups harder off.
 
-* divide-by-4 Johnson counter on rising edges, first bit
-XMNJA1 q2b ckb jam vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ master input
-XMPJA1 q2b clk_int jam vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ master input
-XMNAJAM jamx jam stack_jam vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ master, set to one by reset
-XMNBJAM stack_jam amp_ok vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ master, set to one by reset
-XMPAJAM jamx jam vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ master, set to one by reset
-XMPBJAM jamx amp_ok vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ master, set to one by reset
-XMNJAMF jamf jamx vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad={0.4u*0.34u} as={0.4u*0.34u} pd={2*0.4u+0.68u} ps={2*0.4u+0.68u} $ weak master keeper
-XMPJAMF jamf jamx vddf vddf sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*0.6u+0.68u} ps={2*0.6u+0.68u} $ weak master keeper
-XMNJA2 jamf clk_int jam vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad={0.4u*0.34u} as={0.4u*0.34u} pd={2*0.4u+0.68u} ps={2*0.4u+0.68u} $ master keeper gate
-XMPJA2 jamf ckb jam vddf sg13_lv_pmos w=0.4u l=0.13u ng=1 ad={0.4u*0.34u} as={0.4u*0.34u} pd={2*0.4u+0.68u} ps={2*0.4u+0.68u} $ master keeper gate
-XMNJA3 jamx clk_int jas vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ slave input
-XMPJA3 jamx ckb jas vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ slave input
-XMNJAQ q1 jas vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad={1.5u*0.34u} as={1.5u*0.34u} pd={2*1.5u+0.68u} ps={2*1.5u+0.68u} $ output, single devices for fast edges
-XMPJAQ q1 jas vddf vddf sg13_lv_pmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ output, single devices for fast edges
-XMNJASF jasf q1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad={0.4u*0.34u} as={0.4u*0.34u} pd={2*0.4u+0.68u} ps={2*0.4u+0.68u} $ weak slave keeper
-XMPJASF jasf q1 vddf vddf sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*0.6u+0.68u} ps={2*0.6u+0.68u} $ weak slave keeper
-XMNJA4 jasf ckb jas vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad={0.4u*0.34u} as={0.4u*0.34u} pd={2*0.4u+0.68u} ps={2*0.4u+0.68u} $ slave keeper gate
-XMPJA4 jasf clk_int jas vddf sg13_lv_pmos w=0.4u l=0.13u ng=1 ad={0.4u*0.34u} as={0.4u*0.34u} pd={2*0.4u+0.68u} ps={2*0.4u+0.68u} $ slave keeper gate
-XMPRJA jas amp_ok vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ reset pull-up, overrides the weak keeper
-XMNQ1B q1b q1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*0.6u+0.68u} ps={2*0.6u+0.68u} $ complement for clk_div and the select decode
-XMPQ1B q1b q1 vddf vddf sg13_lv_pmos w=1.2u l=0.13u ng=1 ad={1.2u*0.34u} as={1.2u*0.34u} pd={2*1.2u+0.68u} ps={2*1.2u+0.68u} $ complement for clk_div and the select decode
-
-* divide-by-4 Johnson counter, second bit
-XMNJB1 q1 ckb jbm vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ master input
-XMPJB1 q1 clk_int jbm vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ master input
-XMNAJBM jbmx jbm stack_jbm vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ master, set to one by reset
-XMNBJBM stack_jbm amp_ok vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ master, set to one by reset
-XMPAJBM jbmx jbm vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ master, set to one by reset
-XMPBJBM jbmx amp_ok vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ master, set to one by reset
-XMNJBMF jbmf jbmx vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad={0.4u*0.34u} as={0.4u*0.34u} pd={2*0.4u+0.68u} ps={2*0.4u+0.68u} $ weak master keeper
-XMPJBMF jbmf jbmx vddf vddf sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*0.6u+0.68u} ps={2*0.6u+0.68u} $ weak master keeper
-XMNJB2 jbmf clk_int jbm vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad={0.4u*0.34u} as={0.4u*0.34u} pd={2*0.4u+0.68u} ps={2*0.4u+0.68u} $ master keeper gate
-XMPJB2 jbmf ckb jbm vddf sg13_lv_pmos w=0.4u l=0.13u ng=1 ad={0.4u*0.34u} as={0.4u*0.34u} pd={2*0.4u+0.68u} ps={2*0.4u+0.68u} $ master keeper gate
-XMNJB3 jbmx clk_int jbs vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ slave input
-XMPJB3 jbmx ckb jbs vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ slave input
-XMNJBQ q2 jbs vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad={1.5u*0.34u} as={1.5u*0.34u} pd={2*1.5u+0.68u} ps={2*1.5u+0.68u} $ output, single devices for fast edges
-XMPJBQ q2 jbs vddf vddf sg13_lv_pmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ output, single devices for fast edges
-XMNJBSF jbsf q2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad={0.4u*0.34u} as={0.4u*0.34u} pd={2*0.4u+0.68u} ps={2*0.4u+0.68u} $ weak slave keeper
-XMPJBSF jbsf q2 vddf vddf sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*0.6u+0.68u} ps={2*0.6u+0.68u} $ weak slave keeper
-XMNJB4 jbsf ckb jbs vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad={0.4u*0.34u} as={0.4u*0.34u} pd={2*0.4u+0.68u} ps={2*0.4u+0.68u} $ slave keeper gate
-XMPJB4 jbsf clk_int jbs vddf sg13_lv_pmos w=0.4u l=0.13u ng=1 ad={0.4u*0.34u} as={0.4u*0.34u} pd={2*0.4u+0.68u} ps={2*0.4u+0.68u} $ slave keeper gate
-XMPRJB jbs amp_ok vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ reset pull-up, overrides the weak keeper
-XMNQ2B q2b q2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*0.6u+0.68u} ps={2*0.6u+0.68u} $ Johnson feedback and select decode
-XMPQ2B q2b q2 vddf vddf sg13_lv_pmos w=1.2u l=0.13u ng=1 ad={1.2u*0.34u} as={1.2u*0.34u} pd={2*1.2u+0.68u} ps={2*1.2u+0.68u} $ Johnson feedback and select decode
+* divide-by-4 Johnson counter on rising edges
+* Each bit is a true single-phase clocked flop, because the static master-slave flops took more
+* than one period around the loop at ss and -20 C below 1.05 V on vddf and divided by 5. The
+* counter has no reset, since each of its four states is part of its cycle.
+XMNFA1 fa1 q2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ first stage, follows q2b while clk_int is low
+XMPFA1 fax q2b vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ first stage, follows q2b while clk_int is low
+XMPFA2 fa1 clk_int fax vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ first stage, follows q2b while clk_int is low
+XMPFA3 fa2 clk_int vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, precharged while clk_int is low
+XMNFA2 fa2 fa1 fay vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, evaluates on the rising edge
+XMNFA3 fay clk_int vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, evaluates on the rising edge
+XMPFA4 q1b fa2 vddf vddf sg13_lv_pmos w=4u l=0.13u ng=1 ad={4u*0.34u} as={4u*0.34u} pd={2*4u+0.68u} ps={2*4u+0.68u} $ output stage, holds while clk_int is low
+XMNFA4 q1b clk_int faz vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
+XMNFA5 faz fa2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
+XMNQ1 q1 q1b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad={1.5u*0.34u} as={1.5u*0.34u} pd={2*1.5u+0.68u} ps={2*1.5u+0.68u} $ true output into the second bit and clk_div
+XMPQ1 q1 q1b vddf vddf sg13_lv_pmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ true output into the second bit and clk_div
+XMNK1 q1b q1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*0.3u+0.68u} ps={2*0.3u+0.68u} $ weak keeper, holds q1b if the clock stops
+XMPK1 q1b q1 vddf vddf sg13_lv_pmos w=0.3u l=0.5u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*0.3u+0.68u} ps={2*0.3u+0.68u} $ weak keeper, holds q1b if the clock stops
+XMNFB1 fb1 q1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ first stage, follows q1 while clk_int is low
+XMPFB1 fbx q1 vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ first stage, follows q1 while clk_int is low
+XMPFB2 fb1 clk_int fbx vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ first stage, follows q1 while clk_int is low
+XMPFB3 fb2 clk_int vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, precharged while clk_int is low
+XMNFB2 fb2 fb1 fby vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, evaluates on the rising edge
+XMNFB3 fby clk_int vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, evaluates on the rising edge
+XMPFB4 q2b fb2 vddf vddf sg13_lv_pmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ output stage, holds while clk_int is low
+XMNFB4 q2b clk_int fbz vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
+XMNFB5 fbz fb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
+XMNQ2 q2 q2b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*0.6u+0.68u} ps={2*0.6u+0.68u} $ keeper inverter only
+XMPQ2 q2 q2b vddf vddf sg13_lv_pmos w=1.2u l=0.13u ng=1 ad={1.2u*0.34u} as={1.2u*0.34u} pd={2*1.2u+0.68u} ps={2*1.2u+0.68u} $ keeper inverter only
+XMNK2 q2b q2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*0.3u+0.68u} ps={2*0.3u+0.68u} $ weak keeper, holds q2b if the clock stops
+XMPK2 q2b q2 vddf vddf sg13_lv_pmos w=0.3u l=0.5u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*0.3u+0.68u} ps={2*0.3u+0.68u} $ weak keeper, holds q2b if the clock stops
 
 * clk_div to the sequencer
-XMNDIV clk_div q1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ few fF of bridge input
-XMPDIV clk_div q1b vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ few fF of bridge input
+XMNDVB q1d q1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*0.6u+0.68u} ps={2*0.6u+0.68u} $ keeps the bridge off the counter loop
+XMPDVB q1d q1 vddf vddf sg13_lv_pmos w=1.2u l=0.13u ng=1 ad={1.2u*0.34u} as={1.2u*0.34u} pd={2*1.2u+0.68u} ps={2*1.2u+0.68u} $ keeps the bridge off the counter loop
+XMNDIV clk_div q1d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ few fF of bridge input
+XMPDIV clk_div q1d vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ few fF of bridge input
 
 * select flag, high in counter state 01
 * It is registered from state 11, so the capture mux sees no decode delay after the clock edge.
@@ -88,9 +75,17 @@ XMPRSL sls amp_ok vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*
 XMNSELB selb sel vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*0.6u+0.68u} ps={2*0.6u+0.68u} $ mux control
 XMPSELB selb sel vddf vddf sg13_lv_pmos w=1.2u l=0.13u ng=1 ad={1.2u*0.34u} as={1.2u*0.34u} pd={2*1.2u+0.68u} ps={2*1.2u+0.68u} $ mux control
 
+* buffer clk_en onto vddf
+* The sequencer's output cell is weak at ss and -20 C, and the mux shares its charge with dmx
+* as sel rises, so dmx reached only 0.8 V before the capture edge. A local pair drives the mux.
+XMNEI1 eni clk_en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*0.6u+0.68u} ps={2*0.6u+0.68u} $ light load on the sequencer's output
+XMPEI1 eni clk_en vddf vddf sg13_lv_pmos w=1.2u l=0.13u ng=1 ad={1.2u*0.34u} as={1.2u*0.34u} pd={2*1.2u+0.68u} ps={2*1.2u+0.68u} $ light load on the sequencer's output
+XMNEI2 enl eni vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ drives the mux into dmx within a quarter period
+XMPEI2 enl eni vddf vddf sg13_lv_pmos w=4u l=0.13u ng=1 ad={4u*0.34u} as={4u*0.34u} pd={2*4u+0.68u} ps={2*4u+0.68u} $ drives the mux into dmx within a quarter period
+
 * take clk_en in the selected period, hold otherwise
-XMNMXA clk_en sel dmx vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ takes clk_en
-XMPMXA clk_en selb dmx vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ takes clk_en
+XMNMXA enl sel dmx vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ takes clk_en
+XMPMXA enl selb dmx vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ takes clk_en
 XMNMXB ena selb dmx vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ holds the enable
 XMPMXB ena sel dmx vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ holds the enable
 

@@ -20,3 +20,8 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 export USE_FILL = 1
+
+# Fill without decap cells
+# The sequencer stays on vdd in power-down, and the thin-oxide decap fill leaked about 1.9 uA at
+# fast_hot, so the gaps take plain fill cells only.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -11,8 +11,12 @@ from draw import clean, micron  # noqa: E402
 
 # Every device is drawn from one of these PCell units. Matched devices are split into units
 # of one size, with as many in either half of their common-centroid row.
+# The NMOS mirror unit is one 4 um finger, the width of the schematic's diode and of the sinks
+# that the detector and buffer hang on nbias. Two 2 um fingers carry 22 % less current than one
+# 4 um finger at the same gate voltage at ss and -20 C (6 % at ff and 85 C), so a diode drawn from
+# them would run those sinks that much hot.
 UNITS = {
-    "n_mirror": ("nmos", "2u", "1u"),
+    "n_mirror": ("nmos", "4u", "1u"),
     "n_short": ("nmos", "2u", "0.13u"),
     "n_cascode": ("nmos", "2u", "0.5u"),
     "n_follower": ("nmos", "0.3u", "2u"),
@@ -65,8 +69,9 @@ CORE_CASCODE = {
 
 # Left halves of the common-centroid rows, outer end first, and their middle units. The right
 # half is the mirror image, with source and drain swapped, so every device sees both
-# orientations. The odd finger of the core's output and of its cascode sits in the middle.
-NMOS_MIRROR_HALF = ("DAVANAAPAARAAX", "")
+# orientations. The odd finger of the core's output and of its cascode sits in the middle, and
+# so do the single-unit NMOS sinks, with the diode MN1 at the centre of MN2's eight units.
+NMOS_MIRROR_HALF = ("DAAAA", "NPXRV")
 PMOS_MIRROR_HALF = ("D123", "")
 PMOS_CASCODE_HALF = ("DR123", "")
 CORE_MIRROR_HALF = ("DKXKKXKK", "K")
@@ -213,9 +218,13 @@ def row_height(units):
 
 
 # draw the devices
-# The longest resistor, lying along x under the rows, can be wider than the NMOS mirror row.
-# Start the rows further right then, so that its left head stays inside the block.
-TAP_LENGTH = len(NMOS_MIRROR_HALF[0]) * 2 * UNIT_PITCH - 0.5
+# The taps span the longest common-centroid row. The longest resistor, lying along x under the
+# rows, can be wider still. Start the rows further right then, so that its left head stays inside
+# the block.
+ROW_LENGTHS = [(2 * len(half) + len(middle)) * pitch for half, middle, pitch in (
+    (*NMOS_MIRROR_HALF, UNIT_PITCH), (*CORE_MIRROR_HALF, LONG_PITCH), (*CORE_CASCODE_HALF, UNIT_PITCH),
+    (*PMOS_CASCODE_HALF, UNIT_PITCH), (*PMOS_MIRROR_HALF, UNIT_PITCH))]
+TAP_LENGTH = max(ROW_LENGTHS) - 0.5
 X0 = max(1.0, max(micron(l) for _, _, _, l, _, _ in RESISTORS) + 2.74 - (TAP_LENGTH + 0.5))
 RIGHT = X0 + TAP_LENGTH + 0.5
 specs = [{"name": name, "pcell": pcell, "params": {"w": w, "l": l, "ng": "1"}}
@@ -249,7 +258,7 @@ for name, _, w, l, left, right in RESISTORS:
 print("falrin_ref: NMOS mirror and cascodes")
 tap_strip("ptap1", "vss", X0, y, TAP_LENGTH)
 y = band("nmirror_sd", y + 1.6, ["vss", "s2", "a1", "b1", "pcas", "w1", "kn", "kc"]) + 0.5
-mirror_row(NMOS_MIRROR, NMOS_MIRROR_HALF, X0, y, "nmirror_sd", "nmirror_gate")
+mirror_row(NMOS_MIRROR, NMOS_MIRROR_HALF, mirror_x(NMOS_MIRROR_HALF), y, "nmirror_sd", "nmirror_gate")
 y = band("nmirror_gate", y + row_height(["n_mirror"]) + 0.75, ["nbias", "vss"]) + 0.45
 y = band("nother_sd", y, ["a1", "nbias", "c1", "ncas", "w1", "vgcore", "kn", "kg", "b1", "pbias", "cut", "vss", "start", "icore"]) + 0.5
 plain_row(NMOS_OTHERS, plain_x(NMOS_OTHERS), y, "nother_sd", "nother_gate")

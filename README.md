@@ -113,7 +113,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | `make tables` | regenerates the gm/ID tables in `tables/` |
 | `make shake` | regenerates the seeded supply shake of the wake bench |
 
-The targets `make model` and `make datasheet` are not built yet. They say so and exit non-zero.
+`make model` fits the Python error and noise model at the four corners (`MODEL_ARGS` takes another resonator). `make datasheet` builds `doc/datasheet.md` from the last `make signoff` and `make corners`; the committed datasheet was generated from the CI run of commit bb8686c and has not been regenerated since.
 
 Python 3 with numpy, scipy and pytest runs the measurement code, and gdstk places the layout (`pip install -r requirements.txt`). KLayout, Magic and netgen must be on your PATH for the layout.
 

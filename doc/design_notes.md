@@ -95,6 +95,17 @@ Parking it low with an NMOS then drew 37 uA at slow_hot through the mirror diode
 before the biases settled, and the follower and its replica sat 2 mV apart (`wake_release` at slow_cold).
 The delay resistor was doubled to about 700 kOhm, which holds amp_ok low for about 500 ns after release.
 
+**The power-down current read before the macro had settled.** The d_cosim outputs start low, so the deck
+powered down from the running state, and the 1.5 to 2 us window read 0.57 uA at fast_hot where the same deck
+run to 10 us read 0.85 uA. The sequencer is now synthesised to kit cells in this deck, which start it at the
+power-down operating point, and the deck stops when the current still moves between two windows.
+
+**The routed sequencer's decap fill leaked 1.9 uA at fast_hot.** The flow filled the block with 344 thin-oxide
+decap cells on vdd, which brought the macro to 3.44 uA in power-down. The flow now fills with plain fill cells.
+
+**The routed netlist lists its ports in another order than the RTL.** Instantiated in the RTL's order, pd sat
+at 0.62 V and the cells drew 28 uA at fast_hot. The converter takes the port order from its rule.
+
 ## Detector
 
 **amp_ok pulsed when pd rose during the growth.** A pd raised 100 ns into the growth from 10 mV gave two pd_a
@@ -125,6 +136,17 @@ gate. A first version put the contact in the channel, and the extraction showed 
 
 **The reference's wiring first read 677 fF,** mostly coupling between 55 um parallel Metal2 tracks. A wider
 track pitch and right-aligned short rows brought it to 414 fF for 8 % more area.
+
+**The reference's extraction reached no operating point at slow_cold.** Magic lists each drawn unit as a
+device of its own, so MN2 was 16 devices and MNC2 four. The solution is the same as with one device of many
+fingers, but ngspice's gmin stepping stalled near 2e-8 S, source stepping failed, and the transient
+operating point stalled on the resonator (`push`, slow_cold). Sign-off reads the reference's netlist with
+its fingers merged, as for the core.
+
+**The reference's 2 um mirror units ran the nbias sinks 22 % hot.** Two 2 um fingers carry 22 % less current
+than one 4 um finger at the same gate voltage at ss and -20 C, so nbias rose 12 mV and the unit current read
+8.57 uA instead of 7.14 uA (`ref_startup`, slow_cold). The mirror unit is now one 4 um finger, the width of
+the schematic's diode and of the detector's sinks, and the unit current reads 7.04 uA.
 
 ## Buffer and gate
 
@@ -178,6 +200,22 @@ The first stage sits on the middle node, the chain on the last one. `chain_rippl
 0.71 ps, and st1 alone by 0.35 ps. The reference's nbias carried 0.83 mV at 50 MHz, which modulated the
 stage's current through the local bias. An rhigh and MIM low-pass (about 1.6 MHz) on the buffer's nbias tap
 brought st1 to 0.12 ps and the rising edges of clk_out to 0.20 ps (falling edges 0.57 ps).
+
+**The prescaler divided by 5 at slow_cold.** After a release at slow_cold, clk_ready rose but the gate never
+opened (`wake_release`). The static master-slave flops of the Johnson counter took more than one period of
+clk_int around their loop at ss and -20 C with vddf at 1.05 V, so the counter fell into a stable divide-by-5
+(and divide-by-6 at 1.0 V) and the state that arms the select flag came too rarely. The 10 mV wake-up at
+slow_cold had opened the gate by chance in the same state. A prescaler test with a clean clock on vddf
+read 5 at 1.04 V. Upsizing the flops two-fold did not help, because each stage loaded the one before it.
+Each bit is now a true single-phase clocked flop with a weak keeper and no reset (all four states are part
+of the cycle), clk_div is taken from its own inverter pair, and the same test divides by 4 down to 0.95 V
+at slow_cold and at every corner down to 0.95 V.
+
+**The enable capture missed its window at slow_cold.** With the faster counter the select flag came on
+time, but dmx rose only to 0.8 V before the capture edge (`wake`, slow_cold, debug copy of the deck). The
+mux passed clk_en straight from the sequencer's output cell, which is weak at ss and -20 C and shared its
+charge with dmx as sel rose. clk_en now reaches the mux through an inverter pair on vddf, and the mux's
+input switch is 2 um.
 
 ## Sequencer and co-simulation
 
