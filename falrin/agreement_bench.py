@@ -3,12 +3,11 @@
 import os
 import pathlib
 import re
-import resource
 import sys
 
 from falrin import model, post
 from falrin.model_bench import block_figures, figure, resonator_from_environment
-from falrin.spur_bench import ROOT, expand, ngspice
+from falrin.spur_bench import ROOT, expand, ngspice, print_cpu
 from falrin.waves import MeasureError, read_wrdata
 
 START_V = 10e-3
@@ -55,8 +54,7 @@ def main():
     except (KeyError, ValueError, MeasureError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print_cpu()
     return 0
 
 

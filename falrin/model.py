@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+from falrin import resonator
 from falrin.measure import pushing_ppm_per_v
 from falrin.waves import MeasureError
 
@@ -31,13 +32,13 @@ class ModelError(MeasureError):
 class Resonator:
     """Butterworth-Van Dyke resonator and its two flip-chip bumps."""
 
-    c0: float = 1.5e-12
-    cm: float = 82.26e-15
-    lm: float = 68.79e-9
-    rm: float = 0.9145
-    l_bump: float = 50e-12
-    r_bump: float = 0.1
-    c_bump: float = 30e-15
+    c0: float = resonator.C0
+    cm: float = resonator.CM
+    lm: float = resonator.LM
+    rm: float = resonator.RM
+    l_bump: float = resonator.L_BUMP
+    r_bump: float = resonator.R_BUMP
+    c_bump: float = resonator.C_BUMP
 
     def series_resonance(self):
         return 1 / (2 * math.pi * math.sqrt(self.lm * self.cm))

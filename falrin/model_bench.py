@@ -6,13 +6,12 @@ import math
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
 
 from falrin import model
-from falrin.spur_bench import ROOT, expand, ngspice
+from falrin.spur_bench import ROOT, expand, ngspice, print_cpu
 from falrin.waves import MeasureError, read_wrdata
 
 DRIVE_STEP = 6e-9
@@ -231,8 +230,7 @@ def main():
     except (KeyError, ValueError, MeasureError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print_cpu()
     return 0
 
 

@@ -50,6 +50,12 @@ def ngspice(path, folder):
     return log
 
 
+def print_cpu():
+    """Print the CPU time of every ngspice run this bench started."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
 def growth(folder, step, amplitude):
     """Envelope growth rate in 1/s from a start at amplitude."""
     log = ngspice(deck("spur_settle.sp", folder, f"settle_{step}", amplitude), folder)
@@ -87,8 +93,7 @@ def main():
             if re.match(r"^(t_ready|vdd_pin_pp_mv)\s*=", line):
                 print(line)
         post.spur()
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+        print_cpu()
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -253,14 +253,20 @@ def raw_sidebands_dbc(time, value, start, stop, offset, step=1e-12):
 
 # Resonator rule
 
-def resonator_parameters(path):
-    """C0, Cm, Lm and Rm from the .param line of the resonator model."""
+def search_file(path, pattern, missing):
+    """First match of pattern in a text file, or an error naming the file and what is missing."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
-    found = re.search(r"(?m)^\.param\s+(c0=.*)$", path.read_text())
+    found = re.search(pattern, path.read_text())
     if not found:
-        raise DatasheetError(f"{path}: no .param line with c0")
+        raise DatasheetError(f"{path}: {missing}")
+    return found
+
+def resonator_parameters(path):
+    """C0, Cm, Lm and Rm from the .param line of the resonator model."""
+    path = pathlib.Path(path)
+    found = search_file(path, r"(?m)^\.param\s+(c0=.*)$", "no .param line with c0")
     values = dict(pair.split("=", 1) for pair in found.group(1).split())
     try:
         return {name: spice_number(values[name]) for name in ("c0", "cm", "lm", "rm")}
@@ -270,12 +276,7 @@ def resonator_parameters(path):
 
 def bench_load(path):
     """Load at res that the macro's bench gives the resonator (cload of its instance)."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
-    found = re.search(r"(?m)^xres\b.*\bcload=(\S+)", path.read_text())
-    if not found:
-        raise DatasheetError(f"{path}: no cload on the resonator instance")
+    found = search_file(path, r"(?m)^xres\b.*\bcload=(\S+)", "no cload on the resonator instance")
     return spice_number(found.group(1))
 
 
