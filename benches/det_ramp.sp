@@ -17,7 +17,9 @@ cres res 0 1.5p
 camp amp_ok 0 25f
 cout clk_out 0 50f
 
-.tran 5n 55u 0 20n
+* A 5 ns step cap: with 20 ns, the run stopped at slow_cold (timestep too small at 38.9 us) as the
+* buffer's static output flipped on the ramp; see the design notes.
+.tran 5n 55u 0 5n
 
 .control
 save v(vdd) v(amp_ok) v(xana.nbias)

@@ -16,3 +16,9 @@ xana vdd 0 res pd_a clk_en clk_out clk_div amp_ok falrin_analog
 .param c2q=10p
 xseq vdd 0 pd clk_div amp_ok clk_en clk_ready pd_a falrin_seq_cosim clock_to_output={c2q}
 cload clk_out 0 50f
+
+* The operating point holds the prescaler's clock low, and the transient releases it at t = 0. With res at
+* rest, the buffer's self-biased stages sit at their trip points and its last inverter may too (mismatch
+* sample 10 at typ: o4 at 0.48 V); the prescaler's flip-flops on a mid-rail clock left ngspice without an
+* operating point, and its transient search ran past 30 minutes.
+.ic v(xana.clk_int)=0

@@ -8,15 +8,16 @@ XRDC vb vbd vss rhigh w=0.5u l=17u $ 50 kOhm lifts the follower gates to about 0
 XMD vbd vbd vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit diode, tracks the comparator's Vgs
 
 * peak follower and its replica
-* The hold node droops at about 70 mV/ns, so amp_ok falls within about 15 clock periods of a lost oscillation.
-* The 30 mV sawtooth that this leaves on pk is averaged by the comparator and counted in the threshold.
+* The hold node droops at about 90 mV/ns (70 mV/ns measured at 8 uA, scaled to one 10 uA unit), so amp_ok
+* falls within about 20 clock periods of a lost oscillation (det_stop: 9.0 ns to clk_ready low at slow_cold).
+* The sawtooth of about 35 mV that this leaves on pk is averaged by the comparator and counted in the threshold.
 XCC res dg cap_cmim w=6u l=6u $ 54 fF coupling, about 0.8 of the res swing reaches dg
 XRG vb dg vss rhigh w=0.5u l=150u $ about 400 kOhm, pole well below the clock
-XMF vdd dg pk vss sg13_lv_nmos w=4u l=0.5u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ weak inversion at 8 uA, charges the hold cap on each peak
-XMFS pk nbias vss vss sg13_lv_nmos w=3.2u l=1u ad={3.2u*0.29u} as={3.2u*0.29u} pd={3.2u+0.58u} ps={3.2u+0.58u} $ 8 uA droop
+XMF vdd dg pk vss sg13_lv_nmos w=4u l=0.5u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ weak inversion at 10 uA, charges the hold cap on each peak
+XMFS pk nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ one unit, 10 uA droop
 XCH pk vss cap_cmim w=8u l=8u $ 0.1 pF hold
 XMR vdd vbtop rf vss sg13_lv_nmos w=4u l=0.5u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ replica of the follower, gate one threshold step higher
-XMRS rf nbias vss vss sg13_lv_nmos w=3.2u l=1u ad={3.2u*0.29u} as={3.2u*0.29u} pd={3.2u+0.58u} ps={3.2u+0.58u} $ same 8 uA as the follower
+XMRS rf nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ same unit as the follower
 XCR rf vss cap_cmim w=8u l=8u $ matches the hold node
 
 * five-transistor comparator

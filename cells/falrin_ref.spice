@@ -6,7 +6,7 @@ XMN1 a1 nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+
 XMNC1 nbias ncas a1 vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ low-voltage cascode, gives MN1 the same Vds as the core tail
 XMN2 b1 nbias s2 vss sg13_lv_nmos w=32u l=1u ng=8 ad={32u*0.19u} as={32u*0.21u} pd={32u+8*0.38u} ps={32u+8*0.38u} $ K = 8, gm/ID 24, loop gain near -8 dB
 XMNC2 pbias ncas b1 vss sg13_lv_nmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ long cascode because its drain follows vdd
-XRS s2 vss vss rppd w=1u l=43u $ 11 kOhm, drops the 0.1 V Vgs difference at 10 uA
+XRS s2 vss vss rppd w=1u l=42.5u $ 11 kOhm, drops the 0.1 V Vgs difference at 10 uA; 42.5 um rather than 43 um because the extracted mirrors ran 1.4 % below the schematic
 XMP1 p1 pbias vdd vdd sg13_lv_pmos w=8u l=1u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ pbias diode, 10 uA at gm/ID 10
 XMPC1 pbias pcas p1 vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ low-voltage cascode
 XMP2 p2 pbias vdd vdd sg13_lv_pmos w=8u l=1u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ 1:1 mirror

@@ -7,7 +7,7 @@ import sys
 
 from falrin import model, post
 from falrin.model_bench import block_figures, figure, resonator_from_environment
-from falrin.spur_bench import ROOT, expand, ngspice, print_cpu
+from falrin.decks import ROOT, expand, ngspice, print_cpu
 from falrin.waves import MeasureError, read_wrdata
 
 START_V = 10e-3

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from falrin import model
-from falrin.spur_bench import ROOT, expand, ngspice, print_cpu
+from falrin.decks import ROOT, expand, ngspice, print_cpu
 from falrin.waves import MeasureError, read_wrdata
 
 DRIVE_STEP = 6e-9

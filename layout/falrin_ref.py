@@ -97,7 +97,7 @@ PMOS_START = [
 
 # Resistors as (name, PCell, w, l, left end, right end)
 RESISTORS = [
-    ("RS", "rppd", "1u", "43u", "vss", "s2"),
+    ("RS", "rppd", "1u", "42.5u", "vss", "s2"),
     ("RC", "rppd", "0.5u", "52u", "vss", "c1"),
     ("RP", "rppd", "0.5u", "38u", "p4", "vdd"),
     ("RV", "rppd", "0.5u", "50u", "vgcore", "vtop"),

@@ -25,6 +25,8 @@ CORNERS = ["typ", "slow_hot", "slow_cold", "fast_hot"]
 BLOCKS = ["falrin_core", "falrin_ref", "falrin_det"]
 MODEL_BENCHES = {"model", "agreement"}
 CLOCK_TARGET_HZ = 2.1158e9
+# Load at res in the architecture's worked example (C1 = 1.5 pF in series with C2 = 6 pF), for the resonator rule
+ARCHITECTURE_LOAD_F = 1.2e-12
 SPUR_OFFSET_HZ = 50e6
 SPUR_SWEEP_HZ = np.arange(25e6, 150.5e6, 1e6)
 WAKE_CORNERS = ["typ", "slow_cold"]
@@ -888,6 +890,11 @@ def build(options):
               "{ppm:.2f} ppm.".format(c0=parameters["c0"] * 1e12, cm=parameters["cm"] * 1e15, lm=parameters["lm"] * 1e9,
                                       fs=rule["fs_hz"] / 1e6, load=load * 1e12, clock=rule["clock_hz"] / 1e6,
                                       target=CLOCK_TARGET_HZ / 1e6, need=fs_needed, ppm=rule["ppm_per_ff"]), ""]
+    budget = resonator_rule(parameters["c0"], parameters["cm"], parameters["lm"], ARCHITECTURE_LOAD_F)
+    lines += ["The architecture's worked example, {budget_load:.3g} pF at `res` (C1 = 1.5 pF in series with C2 = 6 pF), would give {need:.2f} MHz and {ppm:.2f} ppm/fF. "
+              "The core as drawn loads `res` with less, so the figures above, from the bench's load, are the ones to "
+              "order by.".format(budget_load=ARCHITECTURE_LOAD_F * 1e12, need=budget["fs_needed_hz"] / 1e6,
+                                 ppm=budget["ppm_per_ff"]), ""]
 
     ramp = [entry for entry in values if entry["row"] == "det_ramp_amp_ok"]
     ramp_text = ", ".join(f"{number(entry['value'])} mV at {entry['where']}" for entry in ramp) or "missing"

@@ -42,6 +42,16 @@ uses the merged netlist.
 **The shaped bias raised the amplitude slope.** The reference's 1.25 % over 1.08 to 1.32 V becomes 3.3 % in
 icore, and the slope at res is 0.107 V/V at fast_hot (`core_headroom`, extraction). This is open.
 
+**Three attempts left the amplitude slope above 0.05 V/V.** The first cut read 0.055 V/V with its unshaped
+bias. A two-unit sink for the output cascode's bias moved the slope by under 0.3 points. A longer unit cascode
+under the PMOS diode (XMNCX 8 um by 0.5 um in place of 2 um by 0.13 um), meant to hold the diode's current
+against vdd, raised icore's rise over 1.08 to 1.32 V from 2.7 to 3.2 % at fast_hot (DC operating points of
+the reference on a copy, outside sign-off), and was not taken. The core's current follows the unit current,
+whose beta multiplier rises 1.25 % over the supply range, and the shaping at cold multiplies it. A flatter
+unit current needs a regulated supply for the reference, which the budget does not hold. The slope matters
+through the supply pushing, and `pushing` holds at 56 to 88 ppm/V against 150 (CI of commit bb8686c). The row
+stays open with three attempts, at 0.101 V/V at fast_hot and 0.080 V/V at slow_cold (CI of commit 7899e4b).
+
 ## Benches
 
 **ngspice measures could not see .param values.** In a control section `'vdd/2'` evaluates only when a vector
@@ -56,6 +66,14 @@ and the kick uses the 1.1 pF that the core's AC frequency gives.
 
 **`wrdata push_$&points.txt` wrote one file named push_.** ngspice reads the dot as part of the vector name.
 The files are now named without an extension.
+
+**Mismatch sample 10 of the wake at typ found no operating point.** ngspice's gmin and source stepping failed,
+and its transient search for the operating point ran past the 30 minutes of a run (CI of commit 7899e4b). With
+res at rest, the buffer's self-biased stages sit at their trip points, and in that sample its last inverter
+did too (o4 at 0.48 V), so the prescaler's flip-flops saw a mid-rail clock. The same deck without the gate
+converged. The macro's bench now holds clk_int low through the operating point with an `.ic`, which the
+transient releases at t = 0: sample 10 then woke in 206.3 ns (deck run by hand), and all 12 samples read
+203.0 to 255.7 ns, duty 48.3 to 53.2 % and a narrowest pulse of 45.4 % (`wake`, typ, 12 samples, outside CI).
 
 ## Reference and power-down
 
@@ -84,6 +102,12 @@ The 1 nF on vddf stays MOS, because the header cuts it in power-down. It still l
 
 **The ref_startup bench rang with the 0.5 nH feed.** Trapezoidal integration rang at about 0.4 % on the unit
 current. That bench feeds the reference without the inductor.
+
+**The extracted reference ran 1.4 % below its schematic, and the margin n fell to 3.297 at slow_hot.** The
+layout draws the PMOS units as two 4 um fingers and the NMOS cascode XMNC2 as four, where the schematic has
+one, and the extracted unit current came out 1.4 % lower (CI of commit 7899e4b, `core_modes`, slow_hot, against
+3.3). The resistor XRS was trimmed from 43 to 42.5 um in the schematic and the layout script alike: `core_modes`
+then read 3.325 at slow_hot, on the merged extraction (run outside CI, debug copy of the project).
 
 ## Power-down
 
@@ -126,6 +150,17 @@ release while res still rang at about 10 mV (`wake_release`, typ). The delay is 
 
 **The comparator's offset spread the threshold by 16 mV.** The input pair was doubled to 8 um and the loads to
 4 um, which gave 13.5 mV over 50 samples (`det_threshold`).
+
+**clk_ready fell 10.04 ns after the stop at slow_cold, against 10.** The droop sink was 0.8 of a unit, and the
+reference's extraction, 1.4 % below its schematic, slowed it further (`det_stop`, slow_cold, outside CI after the
+reference's extraction came in; 9.60 ns in the CI of commit bb8686c). The droop sink and its replica's sink are
+now one unit each: `det_stop` read 9.01 ns at slow_cold, and `det_threshold` 145.0 to 171.6 mV over the four
+corners (both outside CI, with the trimmed reference).
+
+**The supply ramp run stopped at slow_cold.** ngspice gave up with "timestep too small" at 38.9 us of the 50 us
+ramp (CI of commit 7899e4b), as the buffer's static output flipped with res at rest and the prescaler's clock
+swung through mid-rail. A maximum step of 5 ns in place of 20 ns carried the run through: amp_ok peaked at
+53.2 mV (`det_ramp`, slow_cold, deck run by hand outside CI).
 
 ## Layout
 
@@ -178,6 +213,13 @@ opens and closes on a falling edge.
 **The chain moves its edges by 202 to 980 ps/V of vddf.** Each inverter costs about 65 ps/V at typ and the
 NAND and driver about 160 ps/V (`chain_psv`). Upsizing the last stages did not help. The row on the chain's own
 rail stays open, and the spur is closed by filtering instead (below).
+
+**Fewer stages did not make chain_supply reachable.** A three-stage chain on a copy of the buffer did not
+reach an operating point with res at rest, and no figure came from it. At 65 ps/V for one inverter at typ, the
+45 ps/V of the row is short of even a single stage, so no chain of CMOS gain stages meets it. The row stays
+open with three attempts (the first cut at 980 ps/V, the second filter section at 926 ps/V at slow_cold, the
+three-stage chain) and its best figure, 945 ps/V at slow_cold (CI of commit 7899e4b). The spur and path_supply
+rows, referred to the pin, are the ones that the product needs.
 
 **The first stage followed every step of the rail shake.** `buf_shake` at slow_cold, with the real reference
 and the ±25 mV shake, read 60 pulses under 40 % (narrowest 11.6 %) at 0.22 V at res, and clk_out skipped most
@@ -252,3 +294,24 @@ amplitude within a few mV, where a reading after 250 ns of settling had been off
 **The co-simulated sequencer ran with no ports in the spur's own decks.** ngspice does not expand `$ROOT`
 inside a model's arguments, so the image path was wrong and ngspice only warned. The spur bench writes the
 project's includes out, and fails on that warning.
+
+## Model
+
+**The small-signal load overstated the pushing several times.** The model first took the capacitance at res
+from the core's AC admittance at its bias point, which moves with vdd because M1's source follows the gate
+bias hung from vdd. The model now averages the admittance over the steady swing (the drive deck's describing
+function), where the capacitance moves three to four times less. The push bench holds the row; the model's
+figure is printed for comparison only (51 to 92 ppm/V against the push bench's 56 to 88 ppm/V, model runs on
+the work tree before commit 0a4fc7f).
+
+**The detector's threshold depends on how fast the envelope grows.** The comparator averages the hold node's
+sawtooth and has its own delay, so a threshold read on a slow ramp does not hold for the core's growth. The
+model's detector deck drives res with the model's own envelope, and the wake-up takes the envelope at which
+amp_ok rose.
+
+**The agreement bench ran the wake deck at 1.2 V at every corner.** The deck's own `.param vdd=1.2` came after
+the corner's header and overrode it. The bench drops that line, so the header's supply holds.
+
+**A failed measure must not read as a figure.** Each command bench prints "Error:" and exits non-zero when a
+measure fails, and the model prints a wake-up at its horizon, far past the limit, when the core cannot start
+(n at or below 1) or amp_ok never rises, so a starved core fails its row.
