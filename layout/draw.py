@@ -31,6 +31,11 @@ def devices(specs, folder):
         json.dump(specs, handle, indent=1)
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    # The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder
+    # and removes them after loading, so two draws at once (the faults' builds) broke each other's load.
+    temporary = os.path.join(os.path.abspath(folder), "tmp")
+    os.makedirs(temporary, exist_ok=True)
+    environment["TMPDIR"] = temporary
     print(f"draw: {len(specs)} devices from the kit's PCells")
     subprocess.run(["klayout", "-zz", "-r", os.path.join(ROOT, "layout", "pcells.py"),
                     "-rd", f"spec={spec_file}", "-rd", f"out={folder}"],

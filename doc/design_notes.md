@@ -162,6 +162,19 @@ ramp (CI of commit 7899e4b), as the buffer's static output flipped with res at r
 swung through mid-rail. A maximum step of 5 ns in place of 20 ns carried the run through: amp_ok peaked at
 53.2 mV (`det_ramp`, slow_cold, deck run by hand outside CI).
 
+**The reference's planted fault built a layout with the wrong resistor.** In the fault check, the patched
+falrin_ref drew XRS as rppd while its schematic said rhigh, and LVS failed, so the fault was no catch (CI of
+commit 2c52779). The kit's PCell library writes each preprocessed module under a fixed name in the temporary
+folder and removes it after loading, and the two faults' builds ran klayout at once. Each draw now gives
+klayout a temporary folder of its own. The patched copy then built and passed LVS, and its model read a
+wake-up of 100 us at typ, the model's horizon (n = 0.93).
+
+**The detector's planted fault gave an error, not a miss.** With the threshold resistor doubled, amp_ok did
+not rise on the 250 mV step at slow_hot, and the bench stopped there, so the row had no value to fail (CI of
+commit 2c52779). A threshold above the step is a figure, not a broken run: the bench now skips the delays
+when the step is too small and reads the threshold from the ramp, 203.4 to 248.3 mV with the fault at the
+four corners and 145.0 to 171.6 mV without it (det_threshold, outside CI).
+
 ## Layout
 
 **The kit's MOS PCells draw no gate contact.** Each layout script adds a poly head with a contact above every
