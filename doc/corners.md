@@ -17,16 +17,16 @@ schematics, as in sign-off.
 
 ## Results
 
-The figures below come from one `make corners` run of this version in the work tree
-(`build/corners/pvt/spec/values.csv`). Every figure meets its row.
+The figures below come from one `make corners` run on a clean clone of commit df30b72, the commit of the CI
+run that the README names (`build/corners/pvt/spec/values.csv`). Every figure meets its row.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_hot | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
 |---|---|---|---|---|---|---|---|---|
-| Core margin n (core_block) | at least 3.3 | 3.50 | 3.317 | 3.384 | 3.705 | 3.541 | 3.498 | 3.546 |
-| Reference loop gain (ref_loop) | at most -3 dB | -8.30 | -8.74 | -8.66 | -7.69 | -8.11 | -8.62 | -7.86 |
-| amp_ok threshold at res (det_threshold) | 120 to 200 mV | 148.3 | 163.5 | 137.9 | 142.3 | 154.0 | 149.9 | 144.1 |
-| Narrowest pulse under the shake (buf_shake) | at least 40 % | 49.19 | 45.36 | 44.88 | 48.39 | 49.44 | 44.38 | 48.76 |
-| Clock path per volt at the pin (chain_ripple) | at most 45 ps/V | 3.65 | 5.88 | 9.77 | 1.59 | 2.11 | 5.56 | 3.24 |
+| Core margin n (core_block) | at least 3.3 | 3.537 | 3.344 | 3.422 | 3.742 | 3.567 | 3.528 | 3.590 |
+| Reference loop gain (ref_loop) | at most -3 dB | -8.26 | -8.71 | -8.63 | -7.64 | -8.08 | -8.59 | -7.82 |
+| amp_ok threshold at res (det_threshold) | 120 to 200 mV | 156.2 | 171.6 | 145.0 | 151.5 | 163.1 | 158.7 | 151.7 |
+| Narrowest pulse under the shake (buf_shake) | at least 40 % | 49.39 | 44.05 | 42.70 | 48.38 | 49.43 | 42.41 | 48.73 |
+| Clock path per volt at the pin (chain_ripple) | at most 45 ps/V | 4.04 | 6.79 | 10.10 | 1.41 | 2.41 | 5.81 | 3.42 |
 | Peak rail impedance (rail_ac) | at most 10 Ohm | 3.70 | 3.58 | 3.58 | 3.95 | 3.97 | 3.96 | 3.54 |
 
 The first run of the crossings, with the reference's extraction in the benches, failed its operating point at
@@ -37,7 +37,9 @@ schematic.
 
 The threshold row holds the detector on a bench unit of 10 uA. In the macro the threshold also follows the
 reference's unit current, which is about 27 % low at slow_cold and 40 % high at fast_hot, and this is not seen
-here. The whole-circuit wake bench reads amp_ok at about 146 mV at res at slow_cold.
+here. The model's detector deck, on the reference's own unit current, puts it at 137.7 mV at slow_cold and
+207.0 mV at fast_hot (`make model` on a clean clone of commit df30b72); the fast_hot figure lies above the
+window of the row, which holds the detector on its bench unit only, and the wake-up rows hold at fast_hot.
 
 ## Detector mismatch
 
@@ -47,11 +49,11 @@ detector_mismatch (`DETECTOR_MISMATCH_SEED` in the Makefile), in the same `make 
 
 | Figure | Least | Greatest | Mean | Standard deviation |
 |---|---|---|---|---|
-| Threshold at res | 126.8 mV | 171.0 mV | 148.8 mV | 11.7 mV |
-| Delay from a step to 250 mV to amp_ok | 4.03 ns | 5.61 ns | | 0.38 ns |
+| Threshold at res | 133.8 mV | 185.8 mV | 158.9 mV | 11.8 mV |
+| Delay from a step to 250 mV to amp_ok | 4.26 ns | 6.48 ns | | 0.44 ns |
 
-Every sample meets 120 to 200 mV, the least by 6.8 mV. The gate opens 64 output cycles after amp_ok, when
-the growing amplitude has risen about 1.5 times, so even the least sample opens the gate near 0.19 V at res.
-A resonator with less Q that settles just above a 127 mV threshold would run the buffer below the 0.15 V that
-`buf_shake` checks, and that case is not covered. CI runs 12 samples of the same bench with signoff's own
-seeds.
+Every sample meets 120 to 200 mV, the least by 13.8 mV and the greatest by 14.2 mV. The gate opens 64 output
+cycles after amp_ok, when the growing amplitude has risen about 1.5 times, so even the least sample opens the
+gate near 0.2 V at res. A resonator with less Q that settles just above a 134 mV threshold would run the
+buffer below the 0.15 V that `buf_shake` checks, and that case is not covered. CI runs 12 samples of the
+same bench with signoff's own seeds.
