@@ -25,7 +25,7 @@ The analog top (`falrin_analog`) and the sequencer (`falrin_seq`) are joined by 
 
 ## Run
 
-Every figure on this page comes from the sign-off run in `/tmp/ci/main/build/signoff/falrin` (signoff 1.6c, verdict OPEN), unless its caption names another run. The page was generated at commit e154f30, tree with uncommitted changes. The run's report.json records no date or commit, so the run must be taken to be of the commit above only if it was made from it.
+Every figure on this page comes from the sign-off run in `build/signoff/falrin` (signoff 1.6c, verdict OPEN), unless its caption names another run. The page was generated at commit eb30d5c, tree clean. The run's report.json records no date or commit, so the run must be taken to be of the commit above only if it was made from it.
 
 ## Results
 
@@ -34,26 +34,26 @@ Each row is held at the corners in its own columns. A corner marked n/a is one a
 | Row | Limit | typ | slow_hot | slow_cold | fast_hot | Mismatch, worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | Clock delivered in the resonator's inductive band, typical (`function_typ`, wake) | 2115.8 to 2173.1 MHz | 2150.6 | n/a | n/a | n/a | n/a | schematic | met |
-| Clock delivered in the resonator's inductive band (`function`, wake) | 2115.8 to 2173.1 MHz | 2150.6 | 2150.0 | 2149.8 | 2151.5 | n/a | schematic | met |
-| Wake-up from a 10 mV resonator amplitude to clk_ready, transistors (`wake_10mv`, wake) | at most 400 ns | 216.5 | 251.0 | 220.3 | 214.9 | n/a | schematic | met |
-| Wake-up from a 10 mV resonator amplitude to clk_ready, mismatch (`wake_10mv_mismatch`, wake) | at most 400 ns | n/a | n/a | n/a | n/a | 245.9 (sample 10) | schematic | met |
-| Wake-up from power-down release to clk_ready, model (`wake_model`, model) | at most 5 us | missing | missing | missing | missing | n/a | model | not measured, pending |
-| Wake-up from power-down release to clk_ready, model (stretch) (`wake_model_stretch`, model) | at most 3 us | missing | missing | missing | missing | n/a | model | not measured, stretch |
-| Model against transistors on the 10 mV-start wake-up (`model_agreement`, agreement) | at most 20 % | missing | missing | missing | missing | n/a | model | not measured, pending |
-| Duty cycle into 50 fF (`duty`, wake) | 45 to 55 % | 50.08 | 49.73 | 51.50 | 50.97 | n/a | schematic | met |
-| Duty cycle into 50 fF, mismatch (`duty_mismatch`, wake) | 45 to 55 % | n/a | n/a | n/a | n/a | 52.86 (sample 2) | schematic | met |
-| Narrowest output pulse at wake-up (`pulse_wake`, wake) | at least 40 % of period | 48.67 | 46.80 | 46.39 | 47.99 | n/a | schematic | met |
-| Narrowest output pulse at wake-up, mismatch (`pulse_wake_mismatch`, wake) | at least 40 % of period | n/a | n/a | n/a | n/a | 45.59 (sample 2) | schematic | met |
-| Narrowest output pulse at power-down (`pulse_powerdown`, powerdown) | at least 40 % of period | 49.31 | 46.17 | 46.53 | 48.92 | n/a | schematic | met |
-| Supply pushing over 1.08 to 1.32 V, untrimmed (`pushing`, push) | at most 150 ppm/V | 65.08 | 77.91 | 56.01 | 87.96 | n/a | schematic | met |
-| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, buffer from schematic (`spur`, spur) | at most -40 dBc | -52.41 | -48.86 | -46.04 | -56.60 | n/a | schematic | met |
-| Supply current running (`current_running`, current) | at most 3.2 mA | 3.118 | n/a | n/a | n/a | n/a | schematic | met |
-| Power-down current at fast and 85 C (`current_powerdown`, pd_current) | at most 2 uA | n/a | n/a | n/a | 0.5677 | n/a | schematic | met |
-| Reference start-up after power-down release or supply ramp (`ref_startup`, ref_startup) | at most 2000 ns | 49.36 | 69.35 | 68.04 | 38.08 | n/a | schematic | met |
-| Reference loop gain, largest over frequency (`ref_stability`, ref_loop) | at most -3 dB | -8.296 | -8.741 | -8.660 | -7.685 | n/a | schematic | met |
+| Clock delivered in the resonator's inductive band (`function`, wake) | 2115.8 to 2173.1 MHz | 2150.6 | 2149.8 | 2149.8 | 2151.5 | n/a | schematic | met |
+| Wake-up from a 10 mV resonator amplitude to clk_ready, transistors (`wake_10mv`, wake) | at most 400 ns | 217.9 | 259.8 | 219.7 | 216.3 | n/a | schematic | met |
+| Wake-up from a 10 mV resonator amplitude to clk_ready, mismatch (`wake_10mv_mismatch`, wake) | at most 400 ns | n/a | n/a | n/a | n/a | 255.7 (sample 4) | schematic | met |
+| Wake-up from power-down release to clk_ready, model (`wake_model`, model) | at most 5 us | 1.110 | 1.326 | 1.385 | 0.8848 | n/a | model | met |
+| Wake-up from power-down release to clk_ready, model (stretch) (`wake_model_stretch`, model) | at most 3 us | 1.110 | 1.326 | 1.385 | 0.8848 | n/a | model | met, stretch |
+| Model against transistors on the 10 mV-start wake-up (`model_agreement`, agreement) | at most 20 % | 2.270 | 1.660 | 1.750 | 4.370 | n/a | model | met |
+| Duty cycle into 50 fF (`duty`, wake) | 45 to 55 % | 49.82 | 49.24 | 51.10 | 50.93 | n/a | schematic | met |
+| Duty cycle into 50 fF, mismatch (`duty_mismatch`, wake) | 45 to 55 % | n/a | n/a | n/a | n/a | 53.16 (sample 6) | schematic | met |
+| Narrowest output pulse at wake-up (`pulse_wake`, wake) | at least 40 % of period | 48.96 | 47.89 | 45.24 | 48.20 | n/a | schematic | met |
+| Narrowest output pulse at wake-up, mismatch (`pulse_wake_mismatch`, wake) | at least 40 % of period | n/a | n/a | n/a | n/a | 45.36 (sample 6) | schematic | met |
+| Narrowest output pulse at power-down (`pulse_powerdown`, powerdown) | at least 40 % of period | 48.98 | 48.37 | 45.94 | 48.94 | n/a | schematic | met |
+| Supply pushing over 1.08 to 1.32 V, untrimmed (`pushing`, push) | at most 150 ppm/V | 64.99 | 75.46 | 55.92 | 86.29 | n/a | schematic | met |
+| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, buffer from schematic (`spur`, spur) | at most -40 dBc | -52.86 | -48.71 | -45.35 | -56.58 | n/a | schematic | met |
+| Supply current running (`current_running`, current) | at most 3.2 mA | 3.183 | n/a | n/a | n/a | n/a | schematic | met |
+| Power-down current at fast and 85 C (`current_powerdown`, pd_current) | at most 2 uA | n/a | n/a | n/a | 1.584 | n/a | schematic | met |
+| Reference start-up after power-down release or supply ramp (`ref_startup`, ref_startup) | at most 2000 ns | 47.71 | 71.57 | 69.06 | 37.91 | n/a | schematic | met |
+| Reference loop gain, largest over frequency (`ref_stability`, ref_loop) | at most -3 dB | -7.878 | -8.206 | -8.177 | -7.323 | n/a | schematic | met |
 | Squaring buffer bias loop phase margin (`buffer_stability`, buf_loop) | at least 45 deg | 95.62 | 96.48 | 95.07 | 96.91 | n/a | schematic | met |
-| Core amplitude with the motional branch removed (`core_modes`, core_modes) | at most 5 mV | 0.0007521 | 0.0003912 | 0.0005223 | 0.005525 | n/a | schematic | met |
-| Phase noise at 1 MHz, estimate from .noise and Leeson's relation (`phase_noise`, model) | at most -125 dBc/Hz | missing | missing | missing | missing | n/a | model | not measured, stretch |
+| Core amplitude with the motional branch removed (`core_modes`, core_modes) | at most 5 mV | 0.0008529 | 0.0004478 | 0.0005621 | 0.01108 | n/a | schematic | met |
+| Phase noise at 1 MHz, estimate from .noise and Leeson's relation (`phase_noise`, model) | at most -125 dBc/Hz | -149.4 | -149.5 | -149.2 | -147.9 | n/a | model | met, stretch |
 | Sequencer self-checking bench failures (`logic_bench`, logic) | at most 0 count | 0 | n/a | n/a | n/a | n/a | configured | met |
 | Sequencer outputs unknown after reset, Icarus (`logic_reset`, logic) | at most 0 count | 0 | n/a | n/a | n/a | n/a | configured | met |
 | Sequencer setup slack, slow and fast with 5% derate (`flow_setup`, flow) | at least 0 ns | 0.12 | n/a | n/a | n/a | n/a | configured | met |
@@ -62,118 +62,109 @@ Each row is held at the corners in its own columns. A corner marked n/a is one a
 | Passive resonator frequency after the trapezoidal correction, against its analytic value, at 1.08, 1.2 and 1.32 V (`resonator_frequency`, resonator_check) | at most 2 ppm | 0.242 | 0.242 | 0.242 | 0.242 | n/a | schematic | met |
 | Passive resonator Q against 1000 (`resonator_q`, resonator_check) | at most 2 % | 1.943 | 1.943 | 1.943 | 1.943 | n/a | schematic | met |
 | Kicked start amplitude against the stated start (`resonator_kick`, resonator_check) | at most 2 % | 0.123 | 0.123 | 0.123 | 0.123 | n/a | schematic | met |
-| Start-up margin n from the AC negative resistance at res with all loads (`core_margin`, core_modes) | at least 3.3 | 3.500 | 3.317 | 3.384 | 3.705 | n/a | schematic | met |
-| Least resistance of the C0, bump and core loop where its reactance crosses zero, 1 to 50 GHz (`core_loop_resistance`, core_modes) | at least 0 Ohm | 0.07116 | 0.1347 | 0.08784 | 0.03705 | n/a | schematic | met |
-| Least saturation margin of M1 and both tail devices over a cycle, 1.08 to 1.32 V (`core_saturation`, core_headroom) | at least 0 mV | n/a | n/a | 22.57 | 65.16 | n/a | schematic | met |
-| Steady amplitude at res against vdd (`core_amplitude_slope`, core_headroom) | at most 0.05 V/V | n/a | n/a | 0.08072 | 0.1058 | n/a | schematic | missed, pending |
-| Amplitude drift over the pushing bench's measuring window (`push_settling`, push) | at most 0.1 % per 100 ns | 0.0398 | 0.0746 | 0.0477 | 0.0183 | n/a | schematic | met |
-| Peak impedance at the vdd pin with the 0.2 Ohm and 0.5 nH feed, 0.1 to 20 GHz; without the damped decoupling it peaks near 1.4 kOhm (`rail_impedance`, rail_ac) | at most 10 Ohm | 3.703 | 3.583 | 3.577 | 3.945 | n/a | schematic | met |
-| Buffer duty at clk_int for 0.15 and 0.3 V at res, driven through the coupling MIM, the worse of the two (`first_stage_duty`, first_stage) | 45 to 55 % | 49.40 | 47.38 | 48.30 | 50.79 | n/a | schematic | met |
+| Start-up margin n from the AC negative resistance at res with all loads (`core_margin`, core_modes) | at least 3.3 | 3.525 | 3.325 | 3.401 | 3.736 | n/a | schematic | met |
+| Least resistance of the C0, bump and core loop where its reactance crosses zero, 1 to 50 GHz (`core_loop_resistance`, core_modes) | at least 0 Ohm | 0.06956 | 0.1351 | 0.08707 | 0.0342 | n/a | schematic | met |
+| Least saturation margin of M1 and both tail devices over a cycle, 1.08 to 1.32 V (`core_saturation`, core_headroom) | at least 0 mV | n/a | n/a | 24.66 | 60.84 | n/a | schematic | met |
+| Steady amplitude at res against vdd (`core_amplitude_slope`, core_headroom) | at most 0.05 V/V | n/a | n/a | 0.08186 | 0.1057 | n/a | schematic | missed, pending |
+| Amplitude drift over the pushing bench's measuring window (`push_settling`, push) | at most 0.1 % per 100 ns | 0.0378 | 0.0736 | 0.039 | 0.0177 | n/a | schematic | met |
+| Peak impedance at the vdd pin with the 0.2 Ohm and 0.5 nH feed, 0.1 to 20 GHz; without the damped decoupling it peaks near 1.4 kOhm (`rail_impedance`, rail_ac) | at most 10 Ohm | 3.706 | 3.587 | 3.581 | 3.948 | n/a | schematic | met |
+| Buffer duty at clk_int for 0.15 and 0.3 V at res, driven through the coupling MIM, the worse of the two (`first_stage_duty`, first_stage) | 45 to 55 % | 49.42 | 47.35 | 48.27 | 50.83 | n/a | schematic | met |
 | The prescaler divides clk_int cleanly by 4 at the amp_ok amplitude (`first_stage_divider`, first_stage) | at least 1 | 1.000 | 1.000 | 1.000 | 1.000 | n/a | schematic | met |
-| First-stage edge delay against its own rail vddm, the worse of 0.15 and 0.3 V at res (0.4 ps for 20 mV) (`first_stage_pushing`, first_stage) | at most 20 ps/V | 19.00 | 39.92 | 50.65 | 11.90 | n/a | schematic | missed, pending |
-| Edge delay of the filtered-rail chain to clk_out against vddf (0.9 ps for 20 mV of vddf) (`chain_supply`, chain_psv) | at most 45 ps/V | 409.7 | 799.9 | 926.1 | 195.8 | n/a | schematic | missed, pending |
-| Narrowest output pulse of a whole wake-up from power-down release, resonator ringing at 10 mV (`pulse_release`, wake_release) | at least 40 % of period | missing | n/a | missing | n/a | n/a | no value | not measured, pending |
-| Narrowest output pulse around a 10 ns power-down pulse while running (`pulse_short_powerdown`, pd_pulse) | at least 40 % of period | 49.40 | n/a | n/a | n/a | n/a | schematic | met |
-| Narrowest clk_out pulse over 200 cycles under the rail shake, res at 0.15 and 0.22 V through the coupling MIM (`buffer_shake_pulse`, buf_shake) | at least 40 % of period | 49.19 | 45.36 | 44.88 | 48.39 | n/a | schematic | met |
-| clk_out edge movement per volt of 50 MHz ripple at the vdd pin, through the filtered rails (0.9 ps for 20 mV) (`path_supply`, chain_ripple) | at most 45 ps/V | 3.650 | 5.880 | 9.770 | 1.590 | n/a | schematic | met |
-| Narrowest output pulse of the 10 mV wake-up with the sequencer launching clk_en 0.17 and 0.39 ns after clk_div (`pulse_wake_launch`, wake_launch) | at least 40 % of period | n/a | n/a | 46.44 | 47.98 | n/a | schematic | met |
-| Amplitude at res at which amp_ok rises, detector alone on a 10 uA unit; the buffer and prescaler are checked from 150 mV (first_stage) and the gate opens 64 cycles later at about 1.5 times the threshold, and growth from 10 mV to 200 mV takes 3 time constants, inside the 400 ns wake-up (`det_threshold`, det_threshold) | 120 to 200 mV | 148.3 | 163.3 | 137.8 | 142.3 | n/a | configured | met |
-| Amplitude at res at which amp_ok rises, mismatch (`det_threshold_mismatch`, det_threshold) | 120 to 200 mV | n/a | n/a | n/a | n/a | 131.4 (sample 5) | configured | met |
-| Largest amp_ok after pd rises 100 ns into the growth from 10 mV, while amp_ok is low (`det_pd_amp_ok`, det_pd_growth) | at most 100 mV | 28.17 | n/a | 22.60 | n/a | n/a | schematic | met |
+| First-stage edge delay against its own rail vddm, the worse of 0.15 and 0.3 V at res (0.4 ps for 20 mV) (`first_stage_pushing`, first_stage) | at most 20 ps/V | 16.60 | 43.02 | 51.60 | 12.88 | n/a | schematic | missed, pending |
+| Edge delay of the filtered-rail chain to clk_out against vddf (0.9 ps for 20 mV of vddf) (`chain_supply`, chain_psv) | at most 45 ps/V | 426.0 | 814.7 | 945.0 | 200.9 | n/a | schematic | missed, pending |
+| Narrowest output pulse of a whole wake-up from power-down release, resonator ringing at 10 mV (`pulse_release`, wake_release) | at least 40 % of period | 49.32 | n/a | 47.66 | n/a | n/a | schematic | met |
+| Narrowest output pulse around a 10 ns power-down pulse while running (`pulse_short_powerdown`, pd_pulse) | at least 40 % of period | 48.99 | n/a | n/a | n/a | n/a | schematic | met |
+| Narrowest clk_out pulse over 200 cycles under the rail shake, res at 0.15 and 0.22 V through the coupling MIM (`buffer_shake_pulse`, buf_shake) | at least 40 % of period | 49.40 | 44.04 | 42.47 | 48.41 | n/a | schematic | met |
+| clk_out edge movement per volt of 50 MHz ripple at the vdd pin, through the filtered rails (0.9 ps for 20 mV) (`path_supply`, chain_ripple) | at most 45 ps/V | 4.120 | 6.820 | 10.33 | 1.900 | n/a | schematic | met |
+| Narrowest output pulse of the 10 mV wake-up with the sequencer launching clk_en 0.17 and 0.39 ns after clk_div (`pulse_wake_launch`, wake_launch) | at least 40 % of period | n/a | n/a | 45.29 | 48.21 | n/a | schematic | met |
+| Amplitude at res at which amp_ok rises, detector alone on a 10 uA unit; the buffer and prescaler are checked from 150 mV (first_stage) and the gate opens 64 cycles later at about 1.5 times the threshold, and growth from 10 mV to 200 mV takes 3 time constants, inside the 400 ns wake-up (`det_threshold`, det_threshold) | 120 to 200 mV | 156.0 | 171.6 | 145.0 | 151.3 | n/a | configured | met |
+| Amplitude at res at which amp_ok rises, mismatch (`det_threshold_mismatch`, det_threshold) | 120 to 200 mV | n/a | n/a | n/a | n/a | 126.0 (sample 6) | configured | met |
+| Largest amp_ok after pd rises 100 ns into the growth from 10 mV, while amp_ok is low (`det_pd_amp_ok`, det_pd_growth) | at most 100 mV | 27.88 | n/a | 22.17 | n/a | n/a | schematic | met |
 | Falling edges of pd_a after it rises for a pd raised during the growth (`det_pd_a_bounce`, det_pd_growth) | at most 0 | 0 | n/a | 0 | n/a | n/a | schematic | met |
-| Delay from opening the motional branch after clk_ready to clk_ready falling (about 20 periods) (`det_stop_ready`, det_stop) | at most 10 ns | 7.360 | n/a | 9.596 | n/a | n/a | schematic | met |
-| Highest clk_out over the last 30 ns after the motional branch opens, so the output stops low (`det_stop_level`, det_stop) | at most 10 % of vddf | 3.337e-05 | n/a | 3.235e-05 | n/a | n/a | schematic | met |
-| Largest amp_ok before the unit current settles on a 50 us supply ramp with pd low (`det_ramp_amp_ok`, det_ramp) | at most 100 mV | n/a | n/a | 44.92 | 24.87 | n/a | schematic | met |
+| Delay from opening the motional branch after clk_ready to clk_ready falling (about 20 periods) (`det_stop_ready`, det_stop) | at most 10 ns | 6.765 | n/a | 9.007 | n/a | n/a | schematic | met |
+| Highest clk_out over the last 30 ns after the motional branch opens, so the output stops low (`det_stop_level`, det_stop) | at most 10 % of vddf | 3.643e-05 | n/a | 3.837e-05 | n/a | n/a | schematic | met |
+| Largest amp_ok before the unit current settles on a 50 us supply ramp with pd low (`det_ramp_amp_ok`, det_ramp) | at most 100 mV | n/a | n/a | 53.15 | 25.44 | n/a | schematic | met |
 
 Rows on the open list, with the reason given there:
 
-- `wake_model`: not built: the Python model and its block benches come with the model part below
-- `model_agreement`: not built: needs the model; the 10 mV wake-up on transistors exists (wake)
-- `core_amplitude_slope`: 0.106 V/V at fast_hot and 0.081 V/V at slow_cold against 0.05 (core_headroom, extraction of the core, CI of commit bb8686c): the core's bias now comes from a PMOS diode degenerated by rhigh, which turns the unit current's 1.25 % rise over 1.08 to 1.32 V into 3.3 % in the core's current; the first cut read 0.055 V/V; a two-unit sink for the output cascode's bias moved it by under 0.3 points; open, second attempt
-- `first_stage_pushing`: 50.6 ps/V at slow_cold and 39.9 ps/V at slow_hot of its own rail vddm against 20 (first_stage): the first stage moved from vdd onto the filtered rail vddm, whose first RC section takes about 21 dB off a 50 MHz ripple, so it moves about 4.6 ps/V referred to the pin; the whole path referred to the pin is held by path_supply (9.3 ps/V at slow_cold); the first cut read 30.3 ps/V on vdd; open, second attempt
-- `chain_supply`: 926 ps/V at slow_cold, 800 at slow_hot, 410 at typ, 196 at fast_hot of vddf against 45 (chain_psv): one inverter alone moves about 65 ps/V at typ, so a chain of gain stages cannot close this row; the spur is closed instead by a second filter section on vddf (0.19 mV of 50 MHz ripple at slow_cold for 20 mV at the pin) and the row path_supply; the first cut read 980 ps/V; listed with this analysis, second attempt
-- `pulse_release`: no value at slow_cold (wake_release, CI of commit b405c5d and again of bb8686c): after a power-down release at slow_cold, clk_ready rises at 748 ns but clk_out stays low, so the gate never opens; typ reads 49.8 %; the same case read 46.7 % on the schematic before the detector's new enable delay and the core's extraction came in, and 46.1 % on the first cut; the cause is not found yet; open, found at the end of this work
+- `core_amplitude_slope`: 0.106 V/V at fast_hot and 0.082 V/V at slow_cold against 0.05 (core_headroom, extraction of the core, CI of commit df30b72): the core's current follows the unit current, whose 1.25 % rise over 1.08 to 1.32 V the bias shaping at cold turns into about 3.3 % in icore; the supply pushing that the slope feeds holds at 56 to 88 ppm/V against 150; three attempts recorded in doc/attempts/ and the row's out_of_reach (the first cut 0.055 V/V, a two-unit cascode-bias sink, a longer unit cascode that raised icore's rise); open, out of reach
+- `first_stage_pushing`: 51.6 ps/V at slow_cold of its own rail vddm against 20 (first_stage, CI of commit df30b72): the first stage moved from vdd onto the filtered rail vddm, whose first RC section takes about 21 dB off a 50 MHz ripple, so it moves about 4.6 ps/V referred to the pin; the whole path referred to the pin is held by path_supply (9.3 ps/V at slow_cold); the first cut read 30.3 ps/V on vdd; third attempt: the stage at 320 uA read 48.6 ps/V at slow_cold (first_stage on a copy of the buffer), against 54.2 ps/V for the 240 uA stage with the new prescaler as its load, and was not taken because current_running had about 80 uA left (17 uA in the CI of commit df30b72); open, out of reach, three attempts recorded in doc/attempts/ and the row's out_of_reach
+- `chain_supply`: 945 ps/V at slow_cold of vddf against 45 (chain_psv, CI of commit df30b72): one inverter alone moves about 65 ps/V at typ, so no chain of CMOS gain stages can close this row; the spur is closed instead by a second filter section on vddf and held by the rows spur and path_supply; three attempts recorded in doc/attempts/ and the row's out_of_reach (the first cut 980 ps/V, the second filter section, a three-stage chain that found no operating point); open, out of reach
 
 Other open items:
 
-- `falrin_ref_extraction`: the reference is drawn and passes DRC, LVS, extraction and its loop-gain row in signoff/falrin_ref.toml, but the whole-circuit benches of signoff/falrin.toml still simulate its schematic: with its extraction the operating point at slow_cold and 1.08 V did not converge (push stalled in a transient operating point for over 36 min of CPU); the cause is not found
-- `core_finger_extraction`: Magic's finger-by-finger netlist of the core reads the margin n about 7 % lower than the merged netlist that sign-off reads (3.27 against 3.51 at typ, core_modes), fails its operating point at slow_cold and costs 2.7 times the CPU; the likely cause (each lone finger modelled with its own edge and stress terms) is not verified
-- `pd_opening`: not gated: the bench of power-down across the gate's first opening read 48.87 % at typ on the first cut (five points, run outside sign-off); it costs about 830 s of CPU and is not a row yet
-- `model`: not built: the Python error and noise model (reference start-up, growth from the thermal amplitude, pushing, detector threshold error, Leeson phase noise) and its block benches
-- `datasheet`: not built: make datasheet and its plots
-- `fault_circuit`: not built: a planted circuit fault that a transistor row catches
-- `fault_circuit_model`: not built: a planted circuit fault that moves a figure of the model
-- `fault_logic`: not built: a planted sequencer fault that the logic bench catches
 - `frequency_target`: unmet: the clock runs at 2150.6 MHz at typical (wake, typ), 1.65 % above the 2115.8 MHz that the product is meant to deliver; the oscillation sits at fs sqrt(1 + Cm / (C0 + CL)) above the series resonance for any finite load, and no practical capacitor bank closes 1.6 %, so the resonator's series resonance must move about 1.6 % lower
 
 ## Wake-up
 
 ![Wake-up from 10 mV](datasheet_wake.png)
 
-Amplitude at `res` after the resonator is kicked to 10 mV, wake bench at typ and slow_cold of the sign-off run in `/tmp/ci/main/build/signoff/falrin`. Dotted lines mark clk_ready. The model's envelope is missing, because the run holds no model bench. clk_ready rises at 216.5 ns at typ. The model's clk_ready at typ is missing (no agreement run). clk_ready rises at 220.3 ns at slow_cold. The model's clk_ready at slow_cold is missing (no agreement run).
+Amplitude at `res` after the resonator is kicked to 10 mV, wake bench at typ and slow_cold of the sign-off run in `build/signoff/falrin`. Dotted lines mark clk_ready. The dashed model curves are drawn from the model bench's printed growth time constant and detector threshold, as an exponential from 10 mV to the threshold, because `falrin.model` gives no envelope against time. The model itself integrates the time constant over the amplitude. clk_ready rises at 217.9 ns at typ. The agreement bench's model gives clk_ready at 222.9 ns at typ against 217.9 ns on transistors. clk_ready rises at 219.7 ns at slow_cold. The agreement bench's model gives clk_ready at 223.6 ns at slow_cold against 219.7 ns on transistors.
 
 ![Wake-up from power-down release](datasheet_release.png)
 
-Wake-up from power-down release, wake_release bench at typ of the sign-off run in `/tmp/ci/main/build/signoff/falrin` (upper panel), with the resonator still ringing at 10 mV when pd falls, and the model bench's phases at typ (lower panel), which start from the resonator's thermal amplitude. On transistors at typ, clk_ready rises 544.6 ns after pd falls. The model's sequence at typ is missing.
+Wake-up from power-down release, wake_release bench at typ of the sign-off run in `build/signoff/falrin` (upper panel), with the resonator still ringing at 10 mV when pd falls, and the model bench's phases at typ (lower panel), which start from the resonator's thermal amplitude. The dashed line is the model's clk_ready. On transistors at typ, clk_ready rises 559.0 ns after pd falls. The model at typ gives clk_ready 1110 ns after pd falls, growing from its thermal amplitude of 7.73 uV.
 
 ## Frequency and supply pushing
 
 ![Pushing](datasheet_push.png)
 
-Frequency at `res` at the push bench's three supply points at each corner of the sign-off run in `/tmp/ci/main/build/signoff/falrin`, measured again from its waveforms with the trapezoidal correction of `falrin.measure`. Pushing is the larger slope of the two halves of the supply range.
+Frequency at `res` at the push bench's three supply points at each corner of the sign-off run in `build/signoff/falrin`, measured again from its waveforms with the trapezoidal correction of `falrin.measure`. Pushing is the larger slope of the two halves of the supply range.
 
 | Corner | f at 1.08 V (MHz) | f at 1.2 V (MHz) | f at 1.32 V (MHz) | Pushing (ppm/V) |
 |---|---|---|---|---|
-| typ | 2150.450 | 2150.466 | 2150.481 | 65.1 |
-| slow_hot | 2149.775 | 2149.795 | 2149.811 | 77.9 |
-| slow_cold | 2149.673 | 2149.687 | 2149.700 | 56.0 |
-| fast_hot | 2151.278 | 2151.301 | 2151.319 | 88.0 |
+| typ | 2150.448 | 2150.465 | 2150.480 | 65.0 |
+| slow_hot | 2149.774 | 2149.794 | 2149.810 | 75.5 |
+| slow_cold | 2149.670 | 2149.684 | 2149.698 | 55.9 |
+| fast_hot | 2151.281 | 2151.303 | 2151.321 | 86.3 |
 
 ## Spur
 
 ![Spur](datasheet_spur.png)
 
-Phase sidebands of clk_out for 20 mV at 50 MHz on vdd, spur bench of the sign-off run in `/tmp/ci/main/build/signoff/falrin`, from the edges in its 400 to 600 ns window, swept over the offset. Beside them, the raw spectrum gives the sidebands of the fundamental of the whole clk_out waveform over the same window. It holds both edges and the supply's amplitude modulation together, so it need not match the rising-edge figure that the spur row holds.
+Phase sidebands of clk_out for 20 mV at 50 MHz on vdd, spur bench of the sign-off run in `build/signoff/falrin`, from the edges in its 400 to 600 ns window, swept over the offset. Beside them, the raw spectrum gives the sidebands of the fundamental of the whole clk_out waveform over the same window. It holds both edges and the supply's amplitude modulation together, so it need not match the rising-edge figure that the spur row holds.
 
 | Corner | Phase sideband +50 MHz (dBc) | Phase sideband -50 MHz (dBc) | Raw spectrum +50 MHz (dBc) | Raw spectrum -50 MHz (dBc) |
 |---|---|---|---|---|
-| typ | -52.41 | -52.41 | -64.30 | -60.81 |
-| slow_hot | -48.86 | -48.86 | -66.67 | -64.27 |
-| slow_cold | -46.04 | -46.04 | -60.05 | -57.68 |
-| fast_hot | -56.61 | -56.60 | -64.81 | -61.60 |
+| typ | -52.86 | -52.86 | -66.15 | -61.66 |
+| slow_hot | -48.71 | -48.71 | -63.35 | -63.19 |
+| slow_cold | -45.35 | -45.35 | -59.95 | -57.89 |
+| fast_hot | -56.58 | -56.58 | -65.80 | -61.53 |
 
 ## Phase noise
 
-The phase noise estimate is missing, because the run holds no model bench.
+![Phase noise](datasheet_phase_noise.png)
+
+Phase noise estimate from the model bench of the sign-off run in `build/signoff/falrin`: small-signal .noise of the core through Leeson's relation (`falrin.model.leeson_dbc`), drawn from the figures that the bench printed. It is an estimate, because ngspice has no periodic noise analysis.
 
 | Corner | At 1 MHz (dBc/Hz) | Loaded Q | Noise factor | Carrier (uW) | Flicker corner (kHz) |
 |---|---|---|---|---|---|
-| typ | missing | | | | |
-| slow_hot | missing | | | | |
-| slow_cold | missing | | | | |
-| fast_hot | missing | | | | |
+| typ | -149.4 | 1018 | 2.21 | 127.8 | 2761 |
+| slow_hot | -149.5 | 1018 | 2.06 | 127.8 | 2288 |
+| slow_cold | -149.2 | 1018 | 2.18 | 87.8 | 2294 |
+| fast_hot | -147.9 | 1019 | 2.31 | 194.1 | 5457 |
 
 ## amp_ok threshold mismatch
 
 ![Threshold mismatch](datasheet_threshold.png)
 
-Amplitude at `res` at which amp_ok rises, 50 mismatch samples of the detector's extraction at typ from `make corners` (`build/corners/detector_mismatch/spec/values.csv`), with the seed named detector_mismatch. The samples range from 126.8 to 171.0 mV, with a mean of 148.8 mV and a standard deviation of 11.8 mV. The dashed lines are the row's limits.
+Amplitude at `res` at which amp_ok rises, 50 mismatch samples of the detector's extraction at typ from `make corners` (`build/corners/detector_mismatch/spec/values.csv`), with the seed named detector_mismatch. The samples range from 133.8 to 185.8 mV, with a mean of 158.9 mV and a standard deviation of 11.8 mV. The dashed lines are the row's limits.
 
 ## Drawn blocks
 
-The core, the reference and the detector are drawn and signed off in their own configurations (`/tmp/ci/main/build/signoff`).
+The core, the reference and the detector are drawn and signed off in their own configurations (`build/signoff`).
 
 | Block | Verdict | Area (um2) | DRC | LVS | Extraction |
 |---|---|---|---|---|---|
 | falrin_core | PASS | 7114.6 | pass (no violation) | pass (16 devices and 6 ports match) | pass (458.9 fF and 5 resistors of wiring in build/signoff/falrin_core/netlists/falrin_core.spice) |
-| falrin_ref | PASS | 8238.4 | pass (no violation) | pass (37 devices and 9 ports match) | pass (567.5 fF and 0 resistors of wiring in build/signoff/falrin_ref/netlists/falrin_ref.spice) |
-| falrin_det | PASS | 6014.1 | pass (no violation) | pass (35 devices and 7 ports match) | pass (202 fF and 0 resistors of wiring in build/signoff/falrin_det/netlists/falrin_det.spice) |
+| falrin_ref | PASS | 8416.3 | pass (no violation) | pass (37 devices and 9 ports match) | pass (521.6 fF and 0 resistors of wiring in build/signoff/falrin_ref/netlists/falrin_ref.spice) |
+| falrin_det | PASS | 6014.1 | pass (no violation) | pass (35 devices and 7 ports match) | pass (202.4 fF and 0 resistors of wiring in build/signoff/falrin_det/netlists/falrin_det.spice) |
 
 | Block | Row | Netlist | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| falrin_core | `core_margin` | layout | 3.509 | 3.390 | 3.717 | met |
-| falrin_ref | `ref_stability` | layout | -7.633 | -7.870 | -7.107 | met |
-| falrin_det | `det_threshold` | layout | 148.3 | 137.8 | 142.3 | met |
+| falrin_core | `core_margin` | layout | 3.546 | 3.429 | 3.754 | met |
+| falrin_ref | `ref_stability` | layout | -7.847 | -8.126 | -7.272 | met |
+| falrin_det | `det_threshold` | layout | 156.0 | 145.0 | 151.3 | met |
 
 ![falrin_core](layout_falrin_core.png)
 
@@ -191,20 +182,9 @@ Layout of falrin_det (`layout/png.py`).
 
 A Colpitts core oscillates above the resonator's series resonance fs for any finite load, at fs sqrt(1 + Cm/(C0 + CL)). With the bench resonator (C0 = 1.5 pF, Cm = 82.26 fF, Lm = 68.79 nH, so fs = 2115.74 MHz) and the load of 0.98 pF that the core puts at `res` (the bench's cload, taken from the measured clock at typ), the clock runs at 2150.55 MHz. A 2115.8 MHz clock therefore needs a resonator with its series resonance near 2081.56 MHz, and you must order it so. Every femtofarad at `res` pulls the clock down by about 6.47 ppm.
 
+The architecture's worked example, 1.2 pF at `res` (C1 = 1.5 pF in series with C2 = 6 pF), would give 2084.29 MHz and 5.48 ppm/fF. The core as drawn loads `res` with less, so the figures above, from the bench's load, are the ones to order by.
+
 ## Power-down during a supply ramp
 
-You can hold pd low while vdd ramps up. The detector's enable delay is charged from the reference, so it cannot run out before the bias is up, and amp_ok stays low until then. On a 50 us ramp from 0 V with pd low, amp_ok reaches at most 44.92 mV at slow_cold, 24.87 mV at fast_hot before the unit current settles (det_ramp, sign-off run in `/tmp/ci/main/build/signoff/falrin`, limit 100 mV). Slower ramps are not simulated. If your supply ramps more slowly than 50 us, hold pd high until vdd is within 1.08 to 1.32 V.
-
-## Not built
-
-These inputs were missing or could not be read, and their parts of this page are missing:
-
-- model bench at typ: /tmp/ci/main/build/signoff/falrin/spec/model/typ: no command.log or run.log
-- model bench at slow_hot: /tmp/ci/main/build/signoff/falrin/spec/model/slow_hot: no command.log or run.log
-- model bench at slow_cold: /tmp/ci/main/build/signoff/falrin/spec/model/slow_cold: no command.log or run.log
-- model bench at fast_hot: /tmp/ci/main/build/signoff/falrin/spec/model/fast_hot: no command.log or run.log
-- agreement bench at typ: /tmp/ci/main/build/signoff/falrin/spec/agreement/typ: no command.log or run.log
-- agreement bench at slow_hot: /tmp/ci/main/build/signoff/falrin/spec/agreement/slow_hot: no command.log or run.log
-- agreement bench at slow_cold: /tmp/ci/main/build/signoff/falrin/spec/agreement/slow_cold: no command.log or run.log
-- agreement bench at fast_hot: /tmp/ci/main/build/signoff/falrin/spec/agreement/fast_hot: no command.log or run.log
+You can hold pd low while vdd ramps up. The detector's enable delay is charged from the reference, so it cannot run out before the bias is up, and amp_ok stays low until then. On a 50 us ramp from 0 V with pd low, amp_ok reaches at most 53.15 mV at slow_cold, 25.44 mV at fast_hot before the unit current settles (det_ramp, sign-off run in `build/signoff/falrin`, limit 100 mV). Slower ramps are not simulated. If your supply ramps more slowly than 50 us, hold pd high until vdd is within 1.08 to 1.32 V.
 
