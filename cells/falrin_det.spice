@@ -8,7 +8,7 @@ XRDC vb vbd vss rhigh w=0.5u l=17u $ 50 kOhm lifts the follower gates to about 0
 XMD vbd vbd vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit diode, tracks the comparator's Vgs
 
 * peak follower and its replica
-* The hold node droops at about 90 mV/ns (70 mV/ns measured at 8 uA, scaled to one 10 uA unit), so amp_ok
+* The hold node droops at about 90 mV/ns (about 70 mV/ns at 8 uA, scaled to one 10 uA unit), so amp_ok
 * falls within about 20 clock periods of a lost oscillation (det_stop: 9.0 ns to clk_ready low at slow_cold).
 * The sawtooth of about 35 mV that this leaves on pk is averaged by the comparator and counted in the threshold.
 XCC res dg cap_cmim w=6u l=6u $ 54 fF coupling, about 0.8 of the res swing reaches dg

@@ -322,8 +322,9 @@ sawtooth and has its own delay, so a threshold read on a slow ramp does not hold
 model's detector deck drives res with the model's own envelope, and the wake-up takes the envelope at which
 amp_ok rose.
 
-**The agreement bench ran the wake deck at 1.2 V at every corner.** The deck's own `.param vdd=1.2` came after
-the corner's header and overrode it. The bench drops that line, so the header's supply holds.
+**The wake deck would set the agreement run's supply to 1.2 V at every corner.** The deck's own
+`.param vdd=1.2` comes after the corner's header and would override it, so the agreement bench drops that
+line and the header's supply holds.
 
 **A failed measure must not read as a figure.** Each command bench prints "Error:" and exits non-zero when a
 measure fails, and the model prints a wake-up at its horizon, far past the limit, when the core cannot start
