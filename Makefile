@@ -38,9 +38,10 @@ signoff: build
 typical: build
 	signoff sim signoff/falrin.toml wake --corner typ --samples 0
 
-# Replay one wake-up, e.g. make wake VDD=1.08 T=85
+# Replay one wake-up, e.g. make wake VDD=1.08 T=85, or on another resonator with FS=2.0816e9 (its series resonance)
 wake: build
-	signoff sim signoff/falrin.toml wake --corner $(CORNER) --samples 0 --at vdd=$(VDD) --at temp=$(T)
+	signoff sim signoff/falrin.toml wake --corner $(CORNER) --samples 0 --at vdd=$(VDD) --at temp=$(T) \
+	  $(if $(FS),--at resonator_fs=$(FS))
 
 # Draw the core, reference and detector, then DRC, LVS and extraction of each
 layout: $(LAYOUT_GDS) build/merged/falrin_core.spice build/merged/falrin_ref.spice

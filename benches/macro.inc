@@ -3,7 +3,8 @@
 
 * resonator, kicked to astart at t = 0
 * The kick divides by the load at res, 0.98 pF from the core's 2150.6 MHz at typ.
-xres res 0 0 falrin_resonator astart={astart} cload=0.98p
+.param resonator_fs=2.1158e9
+xres res 0 0 falrin_resonator astart={astart} cload=0.98p fs={resonator_fs}
 
 * power-down pin through a driver resistance
 rpd pdsrc pd 1k

@@ -1,6 +1,6 @@
 Falrin core growth rate at a trial amplitude
-* Run by falrin.spur_bench, which adds .param astart and searches for the amplitude at which the
-* envelope neither grows nor decays. The macro holds the gate closed, as before clk_ready.
+* Run by falrin.spur_bench, which adds .param astart and src_start and searches for the amplitude at
+* which the envelope neither grows nor decays. The macro holds the gate closed, as before clk_ready.
 .include $ROOT/benches/resonator.inc
 
 * supply feed, no ripple
@@ -22,10 +22,24 @@ xdecap vdd 0 falrin_decap
 cload clk_out 0 50f
 xres res 0 0 falrin_resonator astart={astart} cload=0.98p
 
-.save v(res)
+* core's source at the running level src_start through the operating point, or at rest if it is negative
+.csparam src_given={src_start}
+.ic v(xcore.src)={src_start}
+
+.save v(res) v(xcore.gate) v(xcore.src)
 .tran 10p 80n 0 12p
 
 .control
+* gate and source at rest
+op
+let gate_rest = v(xcore.gate)
+let src_rest = v(xcore.src)
+echo "gate_rest = $&gate_rest"
+echo "src_rest = $&src_rest"
+if src_given < 0
+  alterparam src_start = $&src_rest
+  reset
+end
 run
 
 * envelope growth from the RMS swing of two 20 ns windows
@@ -37,5 +51,9 @@ let early = sqrt(2 * (rms_early * rms_early - avg_early * avg_early))
 let late = sqrt(2 * (rms_late * rms_late - avg_late * avg_late))
 let growth_per_s = ln(late / early) / 30e-9
 echo "growth_per_s = $&growth_per_s"
+meas tran gate_late avg v(xcore.gate) from=60n to=80n
+meas tran src_late avg v(xcore.src) from=60n to=80n
+let vgs_mean = gate_late - src_late
+echo "vgs_mean = $&vgs_mean"
 .endc
 .end

@@ -6,6 +6,7 @@ Falrin wake-up from a 10 mV resonator amplitude
 .param vdd=1.2
 .param astart=10m
 .param tstop=450n
+.csparam tstop={tstop}
 
 * shaken supply feed
 vsupply feed 0 {vdd}
@@ -22,7 +23,16 @@ vpd pdsrc 0 0
 .tran 10p {tstop} 0 12p
 
 .control
+* run to 50 ns after clk_ready, or to tstop if it never rises
+stop when v(clk_ready) > 0.5
 run
+let halted_at = time[length(time) - 1]
+if halted_at < tstop - 1p
+  let run_end = halted_at + 50e-9
+  delete all
+  stop when time > $&run_end
+  resume
+end
 
 * current in Lm before the kick
 meas tran ilm0 find l.xres.lm#branch at=0

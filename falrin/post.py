@@ -14,8 +14,9 @@ from falrin.waves import MeasureError, read_wrdata
 F_NOMINAL = 2.148e9
 START_CYCLES = 20
 OPENING_POINTS = 5
-PUSH_WINDOW = 450e-9
-SPUR_WINDOW = 400e-9, 600e-9
+PUSH_WINDOW = 250e-9
+SPUR_WINDOW = 200e-9, 400e-9
+PUSH_NAMES = ["v(res)", "v(xcore.src)", "v(clk_int)", "v(vddf)", "v(xcore.gate)"]
 
 
 def folder():
@@ -101,7 +102,7 @@ def amplitude_slope(time, res, start, stop):
 def push():
     supplies, frequencies, slopes = [], [], []
     for point in (1, 2, 3):
-        wave = read_wrdata(folder() / f"push_{point}", ["v(res)", "v(xcore.src)", "v(clk_int)", "v(vddf)"])
+        wave = read_wrdata(folder() / f"push_{point}", PUSH_NAMES)
         time, res = wave["time"], wave["v(res)"]
         supply = logged(f"push_point_{point}")
         stated = logged(f"settled_mv_{point}") * 1e-3

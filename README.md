@@ -142,7 +142,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | `make typical` | the whole oscillator at typical, waking from a 10 mV resonator amplitude, no mismatch samples |
 | `make corners` | the block benches at the four corners and three crossings (`corners/crossings.toml`), and 50 mismatch samples of the detector's threshold with the seed named detector_mismatch |
 | `make layout` | draws the core, reference and detector into `build/gds/`, then DRC, LVS and C-only extraction of each (`signoff/falrin_core.toml`, `falrin_ref.toml`, `falrin_det.toml`) |
-| `make wake VDD=1.08 T=85` | replays one wake-up at that supply and temperature (process from `CORNER`, default typ) |
+| `make wake VDD=1.08 T=85` | replays one wake-up at that supply and temperature (process from `CORNER`, default typ, and `FS` for a resonator with another series resonance, same C0, Cm and Q) |
 | `make test` | the measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make tables` | regenerates the gm/ID tables in `tables/` |
 | `make shake` | regenerates the seeded supply shake of the wake bench |

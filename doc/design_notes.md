@@ -75,6 +75,19 @@ converged. The macro's bench now holds clk_int low through the operating point w
 transient releases at t = 0: sample 10 then woke in 206.3 ns (deck run by hand), and all 12 samples read
 203.0 to 255.7 ns, duty 48.3 to 53.2 % and a narrowest pulse of 45.4 % (`wake`, typ, 12 samples, outside CI).
 
+**The steady-state benches started the core's source at rest, and the gate bias drifted for a microsecond.**
+M1 conducts only near the peaks of a large swing, so its source runs 175 to 260 mV above its rest level. From
+an operating point at rest the source rose within a few cycles, C1 lifted the gate with it (78 mV at slow_hot,
+1.08 V, a push deck run by hand), and the gate then fell back through the 50 kOhm bias resistor with a time
+constant of about 170 ns. In the CI of commit eb30d5c the mean of res still moved about 5 mV per 100 ns at 600
+ns in push and spur. The trials of the amplitude search read their growth with the gate lifted, so they
+settled about 2 % low, and push and spur needed 450 and 400 ns of settling before their windows. push and the
+spur's settling decks now read the mean gate-source voltage of each trial, which falls about linearly with
+amplitude, and start every later trial and the measuring run with the source at its running level through an
+`.ic`. The gate then holds within 3 mV of its rest level, and the windows start at 250 ns (push) and 200 ns
+(spur). Anchoring the line on the last two trials failed once: two trials of different supplies fell 3 uV
+apart, and the slope put the source at 33.7 V. The slope now comes from the wide bracket of the first supply.
+
 ## Reference and power-down
 
 **The first unit current was 27 uA.** With K = 8 in moderate inversion the Vgs difference of the beta
