@@ -20,19 +20,19 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
        1.08 V and the amplitude follows vdd.
      - serious
      - C2 about 4 C1 and a current-limited amplitude near 0.5 V at ``res``.
-     - ``core_headroom`` at slow_cold and fast_hot. First cut: saturation margin 22 to 61 mV, amplitude slope 0.029 V/V at slow_cold and 0.055 V/V at fast_hot. Now 24.7 to 60.8 mV and 0.082 to 0.106 V/V, the slope listed as out of reach (CI of df30b72).
+     - ``push`` at every corner (``core_headroom`` at slow_cold and fast_hot before commit 34ca772). First cut: saturation margin 22 to 61 mV, amplitude slope 0.029 V/V at slow_cold and 0.055 V/V at fast_hot. Now 6.1 mV at slow_hot, 24.7 mV at slow_cold and 57.0 mV at fast_hot, and 0.083 to 0.109 V/V, the slope listed as out of reach (CI of 34ca772).
    * - DR2
      - An ``.ic`` on the motional branch drives 0.30 A through Lm at the operating point.
      - serious
      - A bench-only source in series with Cm pulses by A (C0 + CL) / (2 Cm) for half an oscillation period,
        which starts the motional branch at A with no current in Lm and leaves no DC offset at ``res``.
      - Every start bench checks its first 20 cycles within 20 % of the stated start and prints the current in
-       Lm at t = 0 (``wake``, ``push``, ``spur``, ``current``, ``powerdown``), and ``wake`` reads 0 uA in Lm at t = 0. ``resonator_check`` reads the kick within 0.04 %.
+       Lm at t = 0 (``wake``, ``push``, ``spur``, ``current``, ``powerdown``), and ``wake`` reads 0 uA in Lm at t = 0. ``resonator_check`` reads the kick within 0.13 % (CI of 34ca772).
    * - DR3
      - A kit inverter chain on vdd moves its edges by 2 to 7 ps for 20 mV, a spur of -32 to -26.5 dBc.
      - serious
      - Everything after the first stage runs on ``vddf`` (rppd and about 1 nF, cut by a header).
-     - First cut: ``chain_psv`` read 202 to 980 ps/V against 45 ps/V, and ``spur`` missed at slow_cold (-36.1 dBc). Now ``spur`` reads -45.4 dBc at slow_cold after R3.1's filter, and ``chain_psv`` 201 to 945 ps/V, listed as out of reach (CI of df30b72).
+     - First cut: ``chain_psv`` read 202 to 980 ps/V against 45 ps/V, and ``spur`` missed at slow_cold (-36.1 dBc). Now ``spur`` reads -45.8 dBc at slow_cold after R3.1's filter, and ``chain_psv`` 201 to 945 ps/V, listed as out of reach (CI of 34ca772).
    * - DR4
      - Trapezoidal integration reads the resonance 2,180 ppm low at 12 ps, and the share of short steps moves
        with vdd.
@@ -43,27 +43,27 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
      - Output-averaging self-bias of the first stage skews the duty with vdd.
      - serious
      - The input is biased through rhigh from a replica with input tied to output.
-     - ``first_stage`` reads 47.4 to 50.8 % duty at every corner, and ``wake`` 49.2 to 51.1 % (CI of df30b72).
+     - ``first_stage`` reads 47.4 to 50.8 % duty at every corner, and ``wake`` 49.4 to 51.3 % (CI of 34ca772).
    * - DR6
      - gds and gmb at the source cancel 13 to 20 % of gm, so n from gm/gm_c overstates the margin.
      - moderate
      - n is taken from the AC negative resistance at ``res`` with all loads.
-     - First cut: ``core_modes`` read n = 3.10 at slow_cold and 3.15 at slow_hot. After R3.3 it reads 3.32 to 3.74, least at slow_hot (CI of df30b72).
+     - First cut: ``core_modes`` read n = 3.10 at slow_cold and 3.15 at slow_hot. After R3.3 it reads 3.32 to 3.74, least at slow_hot (CI of 34ca772).
    * - DR7
      - With the motional branch removed and silent devices the spurious-mode check cannot fail.
      - moderate
      - A 5 ps kick in the C0 branch, and an impedance scan of the C0, bump and core loop from 1 to 50 GHz.
-     - ``core_modes`` reads at most 0.011 mV and a least loop resistance of 0.034 Ohm, both at fast_hot (CI of df30b72).
+     - ``core_modes`` reads at most 0.011 mV and a least loop resistance of 0.034 Ohm, both at fast_hot (CI of 34ca772).
    * - DR8
      - The 0.5 nH feed rings with the macro's own capacitance near the clock's third harmonic.
      - moderate
      - ``falrin_decap``: at least 50 pF damped by about 3 Ohm.
-     - ``rail_ac`` peaks at 3.9 Ohm at fast_hot (CI of df30b72). ``wake`` prints the least and greatest vdd at the pin.
+     - ``rail_ac`` peaks at 3.9 Ohm at fast_hot (CI of 34ca772). ``wake`` prints the least and greatest vdd at the pin.
    * - DR9
      - Settling near steady state goes with 2 Lm / Rm = 150 ns, so push and spur were underestimated.
      - moderate
      - Push and spur restart each point at its own settled amplitude, and every bench prints its CPU time.
-     - First cut: ``push`` drifted 0.34 to 1.10 % per 100 ns. After R3.4 it drifts 0.018 to 0.074 % (CI of df30b72). Every transistor bench but ``first_stage``, ``chain_psv`` and ``buf_loop`` prints ``cpu_s``.
+     - First cut: ``push`` drifted 0.34 to 1.10 % per 100 ns. After R3.4 it drifts 0.014 to 0.051 % (CI of 34ca772). Every transistor bench but ``first_stage``, ``chain_psv`` and ``buf_loop`` prints ``cpu_s``.
    * - DR10
      - The hand-over of clk_en to the full-rate gate is untimed.
      - moderate
@@ -78,17 +78,17 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
      - Duty is only measured while the amplitude grows.
      - moderate
      - The buffer squares from the amp_ok amplitude at every corner.
-     - ``push`` prints the duty at steady amplitude, ``first_stage`` runs at 0.15 V, and ``buf_shake`` reads at least 42.5 % at slow_cold. ``wake`` reads its narrowest pulse 45.2 % at slow_cold (CI of df30b72).
+     - ``push`` prints the duty at steady amplitude, ``first_stage`` runs at 0.15 V, and ``buf_shake`` reads at least 42.5 % at slow_cold. ``wake`` reads its narrowest pulse 45.5 % at slow_cold (CI of 34ca772).
    * - R2.1
      - The gate's retimer and prescaler lose their state in power-down and can pass runts at wake-up.
      - serious
      - The retimer is forced closed and the prescaler held while amp_ok is low.
-     - ``wake_release`` from power-down release reads 49.3 % at typ and 47.7 % at slow_cold (CI of df30b72).
+     - ``wake_release`` from power-down release reads 49.3 % at typ and 47.7 % at slow_cold (CI of 34ca772).
    * - R2.2
      - After a short power-down the old ringing qualifies a clock that the core does not yet sustain.
      - moderate
      - The detector holds amp_ok low for an RC delay of about 500 ns after release.
-     - ``pd_pulse`` reads 49.0 % at typ (CI of df30b72). ``wake_release`` at slow_cold first showed amp_ok on a 4 mV ringing, which the longer delay fixed.
+     - ``pd_pulse`` reads 49.0 % at typ (CI of 34ca772). ``wake_release`` at slow_cold first showed amp_ok on a 4 mV ringing, which the longer delay fixed.
    * - R2.3
      - Power-down just before the gate opens cuts the bias while pulses pass.
      - moderate
@@ -98,8 +98,11 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
      - The circuit oscillates at fs sqrt(1 + Cm / (C0 + CL)), about 2.148 GHz, and no practical capacitor
        bank reaches 2.1158 GHz.
      - serious
-     - None in the circuit. The offset is listed as unmet in ``signoff/pending``.
-     - ``wake`` reads 2150.6 MHz at typ (CI of df30b72).
+     - None in the circuit. The offset is listed as unmet in ``signoff/pending`` with three recorded
+       attempts, and the datasheet gives the rule for ordering the resonator.
+     - ``wake`` reads 2150.8 MHz at typ (CI of 34ca772). On a resonator ordered by the rule, with its
+       series resonance at 2081.56 MHz, the typical wake runs at 2116.08 MHz (``make wake VDD=1.2 T=27
+       FS=2.08156e9``, outside CI).
    * - R3.1
      - The spur missed at slow_cold (-36.1 dBc), because the chain on ``vddf`` moved its edges by 2.3 ps
        peak at 50 MHz.
@@ -107,8 +110,8 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
      - Two RC sections of 25 Ohm and 1 nF in place of one, the first stage on the middle rail ``vddm``, and
        a 1.6 MHz low-pass on the buffer's nbias tap, which carried 0.83 mV of the ripple into the first
        stage.
-     - ``spur`` reads -45.4 dBc at slow_cold and -56.6 dBc at best, started at the settled amplitude
-       (CI of df30b72). ``chain_ripple`` reads 1.9 to 10.3 ps/V referred to the pin. ``chain_psv`` still reads
+     - ``spur`` reads -45.8 dBc at slow_cold and -56.4 dBc at best, started at the settled amplitude
+       (CI of 34ca772). ``chain_ripple`` reads 1.9 to 10.3 ps/V referred to the pin. ``chain_psv`` still reads
        201 to 945 ps/V of ``vddf`` and stays listed as out of reach with three attempts.
    * - R3.2
      - The clock path skipped pulses at slow_cold under the rail shake, and at 0.22 V at ``res`` in steady
@@ -119,66 +122,70 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
        were widened for gain at ss and -20 C. The prescaler's flops are true single-phase clocked, so the
        counter no longer falls into a divide-by-5 at slow_cold.
      - ``buf_shake`` (shake, over 200 cycles at 0.15 and 0.22 V at ``res``) reads 42.5 % at slow_cold and up
-       to 49.4 % elsewhere, ``wake`` 45.2 % at slow_cold, and ``wake_release`` 47.7 % at slow_cold
-       (CI of df30b72).
+       to 49.4 % elsewhere, ``wake`` 45.5 % at slow_cold, and ``wake_release`` 47.7 % at slow_cold
+       (CI of 34ca772).
    * - R3.3
      - The core's current and amplitude fell at cold, so the margin n was 3.10 at slow_cold.
      - moderate
      - The core takes its bias as a current from a PMOS diode degenerated by rhigh, whose drop rises at
        cold and at the slow corner. The reference's resistor is trimmed to 42.5 um so that its extraction
        gives the schematic's unit current.
-     - ``core_modes`` reads n = 3.32 to 3.74 on the merged extraction, least at slow_hot. ``core_headroom``
-       reads 24.7 mV of saturation margin at slow_cold. The amplitude slope is 0.106 V/V at fast_hot and is
-       listed as out of reach with three attempts (CI of df30b72).
+     - ``core_modes`` reads n = 3.32 to 3.74 on the merged extraction, least at slow_hot. ``push``
+       reads 6.1 mV of saturation margin at slow_hot and 24.7 mV at slow_cold. The amplitude slope is
+       0.109 V/V at slow_hot and is listed as out of reach with three attempts (CI of 34ca772).
    * - R3.4
      - Push and spur did not start from steady state and drifted 0.34 to 1.10 % per 100 ns.
      - moderate
      - Each start finds the steady amplitude by a secant search on the envelope's growth rate in short
        runs. The kick leaves no DC offset at ``res``, which had relaxed through the gate bias resistor
-       for hundreds of ns. ``spur`` runs the search in decks of its own, because the sequencer cannot
-       restart inside one deck.
-     - ``push`` drifts 0.018 to 0.074 % per 100 ns (CI of df30b72).
+       for hundreds of ns, and an ``.ic`` starts the core's source at its running level, which the
+       trials read, so the gate no longer settles through that resistor either. ``spur`` runs the search
+       in decks of its own, because the sequencer cannot restart inside one deck.
+     - ``push`` drifts 0.014 to 0.051 % per 100 ns (CI of 34ca772).
    * - R3.5
      - amp_ok pulsed when pd rose while amp_ok was low.
      - moderate
      - The local enable is a third input of the detector's output NOR, and the comparator is parked one
        inverter later.
-     - ``det_pd_growth`` at typ and slow_cold reads at most 27.9 mV on amp_ok and no fall of pd_a (CI of df30b72).
+     - ``det_pd_growth`` at typ and slow_cold reads at most 27.9 mV on amp_ok and no fall of pd_a (CI of 34ca772).
    * - R3.6
      - clk_ready stayed high for about 100 periods after the oscillation stopped.
      - moderate
      - A 0.1 pF hold node with a droop of one unit, 10 uA.
      - ``det_stop`` reads clk_ready falling 6.8 ns (typ) and 9.0 ns (slow_cold) after the motional branch
-       opens, and clk_out stops low, at most 4e-5 % of vddf (CI of df30b72).
+       opens, and clk_out stops low, at most 4e-5 % of vddf (CI of 34ca772).
    * - R3.7
      - amp_ok rose during a slow supply ramp while the reference was off.
      - minor
      - The detector's enable delay is charged by a fortieth of a unit from pbias, so it cannot run out
        before the bias is up.
-     - ``det_ramp`` (50 us ramp) reads at most 53.2 mV at slow_cold and 25.4 mV at fast_hot (CI of df30b72).
+     - ``det_ramp`` (50 us ramp) reads at most 53.2 mV at slow_cold and 25.4 mV at fast_hot (CI of 34ca772).
    * - R3.8
      - The sequencer's clock-to-output spread was fixed at 10 ps in the co-simulation.
      - moderate
      - The wake bench takes the delay as a parameter.
-     - ``wake_launch`` with 0.17 and 0.39 ns at slow_cold and fast_hot reads 45.3 to 48.2 % (CI of df30b72).
+     - ``wake_launch`` with 0.17 and 0.39 ns at slow_cold and fast_hot reads 45.5 to 48.3 % (CI of 34ca772).
    * - R3.9
      - The extraction and the new runs could double CI.
      - serious
      - The core and the reference are signed off on Magic's netlists with their fingers merged, wake runs
-       end at 450 ns, and spur and push start settled.
-     - See the README for the wall time of CI of df30b72 and the CPU time that its benches printed.
+       end 50 ns after clk_ready, and spur and push start settled, with the core's source at its running
+       level, so their windows start at 200 and 250 ns. The headroom rows read push, which sweeps the
+       supply already.
+     - The CI of 34ca772 took 1,879 s, and its benches printed 11,466 s of CPU time (README).
    * - R3.10
      - The spur budget left out the core's own share, so the chain on ``vddf`` had to move four times less.
      - serious
      - The chain's own row (45 ps/V of ``vddf``) is kept and listed, and ``path_supply`` holds the whole
        clock path referred to the pin at 50 MHz to 45 ps/V.
-     - ``chain_ripple`` 1.9 to 10.3 ps/V; ``chain_psv`` 201 to 945 ps/V, listed (CI of df30b72).
+     - ``chain_ripple`` 1.9 to 10.3 ps/V; ``chain_psv`` 201 to 945 ps/V, listed (CI of 34ca772).
    * - R3.11
      - A full return of the core's current at cold would push the cascode into triode at 1.08 V.
      - serious
      - The cascode was widened to 480 um, and its margin is checked from node voltages and replicas,
        which survive the extraction.
-     - ``core_headroom`` on the extraction reads 24.7 mV at slow_cold and 60.8 mV at fast_hot (CI of df30b72).
+     - ``push`` on the extraction reads 6.1 mV at slow_hot, 24.7 mV at slow_cold and 57.0 mV at fast_hot
+       (CI of 34ca772).
    * - R3.12
      - A small model-side fault cannot fail a model row.
      - moderate
@@ -186,11 +193,11 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
        schematic and the layout script, which starves the core. The model prints its 100 us horizon when
        n is at or below 1 or amp_ok never rises.
      - With the fault, ``model`` reads wake_us = 100 us at typ with n = 0.93 (run outside CI); the faults
-       check of ``signoff run`` reruns ``wake_model`` at every corner (CI of df30b72). Without it, ``wake_model``
+       check of ``signoff run`` reruns ``wake_model`` at every corner (CI of 34ca772). Without it, ``wake_model``
        reads 0.88 to 1.39 us.
    * - R3.13
      - The tail mirror could not be interdigitated across two cells.
      - moderate
      - The reference hands the core a current into a two-finger diode in the middle of the tail's row.
      - LVS of falrin_core matches (``signoff run signoff/falrin_core.toml``), and the wake's 12 mismatch
-       samples read 203.0 to 255.7 ns (CI of df30b72).
+       samples read 203.0 to 255.7 ns (CI of 34ca772).

@@ -50,11 +50,11 @@ one gdstk script a block places and wires them.
 
 ## Results
 
-The figures below come from `signoff run` inside `.ci/run` on a fresh clone of commit df30b72, with the core
+The figures below come from `signoff run` inside `.ci/run` on a fresh clone of commit 34ca772, with the core
 and the reference simulated from Magic's C-only extraction with their fingers merged, the detector from its
 C-only extraction, and the other blocks from their schematics. signoff labels such a mixed run "on the
 schematic". That run ended SIGNOFF OPEN for `signoff/falrin.toml`, with the planted faults all caught, and
-SIGNOFF PASS for the three drawn blocks, and took 3,302 s of wall time on 8 cores. CI leaves the whole
+SIGNOFF PASS for the three drawn blocks, and took 1,879 s of wall time on 8 cores. CI leaves the whole
 table in `build/signoff/falrin/spec/table.md`, and rows not met are listed with their reason in
 `signoff/pending`. The table is written by `scripts/datasheet.py` from that run, as is `doc/datasheet.md`.
 
@@ -118,17 +118,20 @@ table in `build/signoff/falrin/spec/table.md`, and rows not met are listed with 
 <!-- end of results -->
 
 The clock runs about 1.65 % above 2115.8 MHz, because a Colpitts core oscillates above the resonator's series
-resonance for any finite load, and this is listed as unmet. The running current, 3.183 mA at typ, leaves
-17 uA under its 3.2 mA limit. The corners and crossings of the block benches and
-the detector's 50 mismatch samples are in `doc/corners.md`.
+resonance for any finite load, and this is listed as unmet with three recorded attempts in `doc/attempts/`.
+On a resonator ordered by the datasheet's rule, with its series resonance at 2081.56 MHz, the typical wake-up
+runs at 2116.08 MHz (`make wake VDD=1.2 T=27 FS=2.08156e9`, run outside CI). The running current, 3.183 mA
+at typ, leaves 17 uA under its 3.2 mA limit. The corners and crossings of the block benches and the
+detector's 50 mismatch samples are in `doc/corners.md`.
 
-The CPU time that the benches of that run printed adds up to about 22,100 s: push 5,416 s (4 runs), wake
-5,011 s (16 runs), spur 2,205 s (4 runs with their settling decks), core_headroom 1,971 s (2 runs),
-agreement 1,666 s (4 runs), wake_launch 980 s, model 818 s, and under 800 s for each other bench;
-first_stage, chain_psv, buf_loop, logic and flow print no CPU time and are not in the sum. The CI of commit
-2c52779, whose figures were the same row for row, printed about 15,100 s and took 2,197 s; the same decks
-printing 47 % more CPU time points at the machine, not the benches. Either way CI misses the 30-minute aim
-(37 and 55 minutes); push and the wake's 16 runs are about half of the CPU time.
+The CPU time that the benches of that run printed adds up to about 11,500 s: push 2,969 s (4 runs), wake
+2,010 s (16 runs), spur 1,386 s (4 runs with their settling decks), agreement 773 s, model 653 s, wake_launch
+543 s, det_threshold 533 s (16 runs), wake_release 508 s, and under 500 s for each other bench. first_stage,
+chain_psv, buf_loop, logic and flow print no CPU time and are not in the sum. The CI of commit df30b72 printed
+about 22,100 s for the same rows and took 3,302 s. Three changes brought it to 31 minutes. Each wake run ends
+50 ns after clk_ready. push and spur start with the core's source at its running level, so the gate no longer
+settles through its bias resistor and their windows start at 250 and 200 ns in place of 450 and 400 ns. The
+headroom rows read push, which sweeps the supply already, in place of a bench of their own (1,971 s).
 
 ## Using it
 
@@ -147,7 +150,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | `make tables` | regenerates the gm/ID tables in `tables/` |
 | `make shake` | regenerates the seeded supply shake of the wake bench |
 
-`make model` fits the Python error and noise model at the four corners (`MODEL_ARGS` takes another resonator). `make datasheet` builds `doc/datasheet.md` and the results table above from the last `make signoff` and `make corners`; the committed datasheet comes from the CI run of commit df30b72 and a `make corners` run on a clean clone of the same commit.
+`make model` fits the Python error and noise model at the four corners (`MODEL_ARGS` takes another resonator). `make datasheet` builds `doc/datasheet.md` and the results table above from the last `make signoff` and `make corners`; the committed datasheet comes from the CI run of commit 34ca772 and a `make corners` run on a clean clone of the same commit.
 
 Python 3 with numpy, scipy and pytest runs the measurement code, and gdstk places the layout (`pip install -r requirements.txt`). KLayout, Magic and netgen must be on your PATH for the layout.
 

@@ -17,8 +17,10 @@ schematics, as in sign-off.
 
 ## Results
 
-The figures below come from one `make corners` run on a clean clone of commit df30b72, the commit of the CI
-run that the README names (`build/corners/pvt/spec/values.csv`). Every figure meets its row.
+The figures below come from one `make corners` run on a clean clone of commit df30b72
+(`build/corners/pvt/spec/values.csv`). A second run on a clean clone of commit 34ca772, the commit of the CI
+run that the README names, wrote the same values, figure for figure, for the corners and for the detector's
+mismatch samples. Every figure meets its row.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_hot | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
 |---|---|---|---|---|---|---|---|---|

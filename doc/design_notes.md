@@ -40,7 +40,13 @@ inner fingers on shared diffusion, which the merged device with ng describes. Th
 uses the merged netlist.
 
 **The shaped bias raised the amplitude slope.** The reference's 1.25 % over 1.08 to 1.32 V becomes 3.3 % in
-icore, and the slope at res is 0.107 V/V at fast_hot (`core_headroom`, extraction). This is open.
+icore, and the slope at res is 0.108 V/V at fast_hot and 0.109 V/V at slow_hot (`push`, extraction, CI of
+commit 34ca772). This is open.
+
+**The cascode's least saturation margin is at slow_hot, not at slow_cold.** The headroom rows ran at slow_cold
+and fast_hot only, as the review named them the extremes. Read from push at every corner, the cascode at
+slow_hot and 1.08 V keeps 6.1 mV, against 24.7 mV at slow_cold (CI of commit 34ca772). The row holds, with
+little to spare, so a larger core current at hot would need a wider cascode first.
 
 **Three attempts left the amplitude slope above 0.05 V/V.** The first cut read 0.055 V/V with its unshaped
 bias. A two-unit sink for the output cascode's bias moved the slope by under 0.3 points. A longer unit cascode
