@@ -25,7 +25,7 @@ The analog top (`falrin_analog`) and the sequencer (`falrin_seq`) are joined by 
 
 ## Run
 
-Every figure on this page comes from the sign-off run in `build/signoff/falrin` (signoff 1.6c, verdict OPEN), unless its caption names another run. The page was generated at commit eb30d5c, tree clean. The run's report.json records no date or commit, so the run must be taken to be of the commit above only if it was made from it.
+Every figure on this page comes from the sign-off run in `build/signoff/falrin` (signoff 1.6c, verdict OPEN), unless its caption names another run. The page was generated at commit 46f44f4, tree clean. The run's report.json records no date or commit, so the run must be taken to be of the commit above only if it was made from it.
 
 ## Results
 
@@ -33,20 +33,20 @@ Each row is held at the corners in its own columns. A corner marked n/a is one a
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_hot | Mismatch, worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Clock delivered in the resonator's inductive band, typical (`function_typ`, wake) | 2115.8 to 2173.1 MHz | 2150.6 | n/a | n/a | n/a | n/a | schematic | met |
-| Clock delivered in the resonator's inductive band (`function`, wake) | 2115.8 to 2173.1 MHz | 2150.6 | 2149.8 | 2149.8 | 2151.5 | n/a | schematic | met |
+| Clock delivered in the resonator's inductive band, typical (`function_typ`, wake) | 2115.8 to 2173.1 MHz | 2150.8 | n/a | n/a | n/a | n/a | schematic | met |
+| Clock delivered in the resonator's inductive band (`function`, wake) | 2115.8 to 2173.1 MHz | 2150.8 | 2149.8 | 2149.9 | 2151.7 | n/a | schematic | met |
 | Wake-up from a 10 mV resonator amplitude to clk_ready, transistors (`wake_10mv`, wake) | at most 400 ns | 217.9 | 259.8 | 219.7 | 216.3 | n/a | schematic | met |
 | Wake-up from a 10 mV resonator amplitude to clk_ready, mismatch (`wake_10mv_mismatch`, wake) | at most 400 ns | n/a | n/a | n/a | n/a | 255.7 (sample 4) | schematic | met |
 | Wake-up from power-down release to clk_ready, model (`wake_model`, model) | at most 5 us | 1.110 | 1.326 | 1.385 | 0.8848 | n/a | model | met |
 | Wake-up from power-down release to clk_ready, model (stretch) (`wake_model_stretch`, model) | at most 3 us | 1.110 | 1.326 | 1.385 | 0.8848 | n/a | model | met, stretch |
 | Model against transistors on the 10 mV-start wake-up (`model_agreement`, agreement) | at most 20 % | 2.270 | 1.660 | 1.750 | 4.370 | n/a | model | met |
-| Duty cycle into 50 fF (`duty`, wake) | 45 to 55 % | 49.82 | 49.24 | 51.10 | 50.93 | n/a | schematic | met |
-| Duty cycle into 50 fF, mismatch (`duty_mismatch`, wake) | 45 to 55 % | n/a | n/a | n/a | n/a | 53.16 (sample 6) | schematic | met |
-| Narrowest output pulse at wake-up (`pulse_wake`, wake) | at least 40 % of period | 48.96 | 47.89 | 45.24 | 48.20 | n/a | schematic | met |
-| Narrowest output pulse at wake-up, mismatch (`pulse_wake_mismatch`, wake) | at least 40 % of period | n/a | n/a | n/a | n/a | 45.36 (sample 6) | schematic | met |
+| Duty cycle into 50 fF (`duty`, wake) | 45 to 55 % | 50.15 | 49.41 | 50.89 | 51.25 | n/a | schematic | met |
+| Duty cycle into 50 fF, mismatch (`duty_mismatch`, wake) | 45 to 55 % | n/a | n/a | n/a | n/a | 53.63 (sample 6) | schematic | met |
+| Narrowest output pulse at wake-up (`pulse_wake`, wake) | at least 40 % of period | 49.12 | 48.22 | 45.51 | 48.25 | n/a | schematic | met |
+| Narrowest output pulse at wake-up, mismatch (`pulse_wake_mismatch`, wake) | at least 40 % of period | n/a | n/a | n/a | n/a | 45.48 (sample 6) | schematic | met |
 | Narrowest output pulse at power-down (`pulse_powerdown`, powerdown) | at least 40 % of period | 48.98 | 48.37 | 45.94 | 48.94 | n/a | schematic | met |
-| Supply pushing over 1.08 to 1.32 V, untrimmed (`pushing`, push) | at most 150 ppm/V | 64.99 | 75.46 | 55.92 | 86.29 | n/a | schematic | met |
-| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, buffer from schematic (`spur`, spur) | at most -40 dBc | -52.86 | -48.71 | -45.35 | -56.58 | n/a | schematic | met |
+| Supply pushing over 1.08 to 1.32 V, untrimmed (`pushing`, push) | at most 150 ppm/V | 66.55 | 76.16 | 55.93 | 87.33 | n/a | schematic | met |
+| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, buffer from schematic (`spur`, spur) | at most -40 dBc | -52.75 | -49.01 | -45.80 | -56.40 | n/a | schematic | met |
 | Supply current running (`current_running`, current) | at most 3.2 mA | 3.183 | n/a | n/a | n/a | n/a | schematic | met |
 | Power-down current at fast and 85 C (`current_powerdown`, pd_current) | at most 2 uA | n/a | n/a | n/a | 1.584 | n/a | schematic | met |
 | Reference start-up after power-down release or supply ramp (`ref_startup`, ref_startup) | at most 2000 ns | 47.71 | 71.57 | 69.06 | 37.91 | n/a | schematic | met |
@@ -64,9 +64,9 @@ Each row is held at the corners in its own columns. A corner marked n/a is one a
 | Kicked start amplitude against the stated start (`resonator_kick`, resonator_check) | at most 2 % | 0.123 | 0.123 | 0.123 | 0.123 | n/a | schematic | met |
 | Start-up margin n from the AC negative resistance at res with all loads (`core_margin`, core_modes) | at least 3.3 | 3.525 | 3.325 | 3.401 | 3.736 | n/a | schematic | met |
 | Least resistance of the C0, bump and core loop where its reactance crosses zero, 1 to 50 GHz (`core_loop_resistance`, core_modes) | at least 0 Ohm | 0.06956 | 0.1351 | 0.08707 | 0.0342 | n/a | schematic | met |
-| Least saturation margin of M1 and both tail devices over a cycle, 1.08 to 1.32 V (`core_saturation`, core_headroom) | at least 0 mV | n/a | n/a | 24.66 | 60.84 | n/a | schematic | met |
-| Steady amplitude at res against vdd (`core_amplitude_slope`, core_headroom) | at most 0.05 V/V | n/a | n/a | 0.08186 | 0.1057 | n/a | schematic | missed, pending |
-| Amplitude drift over the pushing bench's measuring window (`push_settling`, push) | at most 0.1 % per 100 ns | 0.0378 | 0.0736 | 0.039 | 0.0177 | n/a | schematic | met |
+| Least saturation margin of M1 and both tail devices over a cycle, 1.08 to 1.32 V (`core_saturation`, push) | at least 0 mV | 46.31 | 6.086 | 24.74 | 57.00 | n/a | schematic | met |
+| Steady amplitude at res against vdd (`core_amplitude_slope`, push) | at most 0.05 V/V | 0.08827 | 0.1092 | 0.08304 | 0.108 | n/a | schematic | missed, pending |
+| Amplitude drift over the pushing bench's measuring window (`push_settling`, push) | at most 0.1 % per 100 ns | 0.051 | 0.038 | 0.0336 | 0.0144 | n/a | schematic | met |
 | Peak impedance at the vdd pin with the 0.2 Ohm and 0.5 nH feed, 0.1 to 20 GHz; without the damped decoupling it peaks near 1.4 kOhm (`rail_impedance`, rail_ac) | at most 10 Ohm | 3.706 | 3.587 | 3.581 | 3.948 | n/a | schematic | met |
 | Buffer duty at clk_int for 0.15 and 0.3 V at res, driven through the coupling MIM, the worse of the two (`first_stage_duty`, first_stage) | 45 to 55 % | 49.42 | 47.35 | 48.27 | 50.83 | n/a | schematic | met |
 | The prescaler divides clk_int cleanly by 4 at the amp_ok amplitude (`first_stage_divider`, first_stage) | at least 1 | 1.000 | 1.000 | 1.000 | 1.000 | n/a | schematic | met |
@@ -76,7 +76,7 @@ Each row is held at the corners in its own columns. A corner marked n/a is one a
 | Narrowest output pulse around a 10 ns power-down pulse while running (`pulse_short_powerdown`, pd_pulse) | at least 40 % of period | 48.99 | n/a | n/a | n/a | n/a | schematic | met |
 | Narrowest clk_out pulse over 200 cycles under the rail shake, res at 0.15 and 0.22 V through the coupling MIM (`buffer_shake_pulse`, buf_shake) | at least 40 % of period | 49.40 | 44.04 | 42.47 | 48.41 | n/a | schematic | met |
 | clk_out edge movement per volt of 50 MHz ripple at the vdd pin, through the filtered rails (0.9 ps for 20 mV) (`path_supply`, chain_ripple) | at most 45 ps/V | 4.120 | 6.820 | 10.33 | 1.900 | n/a | schematic | met |
-| Narrowest output pulse of the 10 mV wake-up with the sequencer launching clk_en 0.17 and 0.39 ns after clk_div (`pulse_wake_launch`, wake_launch) | at least 40 % of period | n/a | n/a | 45.29 | 48.21 | n/a | schematic | met |
+| Narrowest output pulse of the 10 mV wake-up with the sequencer launching clk_en 0.17 and 0.39 ns after clk_div (`pulse_wake_launch`, wake_launch) | at least 40 % of period | n/a | n/a | 45.51 | 48.26 | n/a | schematic | met |
 | Amplitude at res at which amp_ok rises, detector alone on a 10 uA unit; the buffer and prescaler are checked from 150 mV (first_stage) and the gate opens 64 cycles later at about 1.5 times the threshold, and growth from 10 mV to 200 mV takes 3 time constants, inside the 400 ns wake-up (`det_threshold`, det_threshold) | 120 to 200 mV | 156.0 | 171.6 | 145.0 | 151.3 | n/a | configured | met |
 | Amplitude at res at which amp_ok rises, mismatch (`det_threshold_mismatch`, det_threshold) | 120 to 200 mV | n/a | n/a | n/a | n/a | 126.0 (sample 6) | configured | met |
 | Largest amp_ok after pd rises 100 ns into the growth from 10 mV, while amp_ok is low (`det_pd_amp_ok`, det_pd_growth) | at most 100 mV | 27.88 | n/a | 22.17 | n/a | n/a | schematic | met |
@@ -87,13 +87,13 @@ Each row is held at the corners in its own columns. A corner marked n/a is one a
 
 Rows on the open list, with the reason given there:
 
-- `core_amplitude_slope`: 0.106 V/V at fast_hot and 0.082 V/V at slow_cold against 0.05 (core_headroom, extraction of the core, CI of commit df30b72): the core's current follows the unit current, whose 1.25 % rise over 1.08 to 1.32 V the bias shaping at cold turns into about 3.3 % in icore; the supply pushing that the slope feeds holds at 56 to 88 ppm/V against 150; three attempts recorded in doc/attempts/ and the row's out_of_reach (the first cut 0.055 V/V, a two-unit cascode-bias sink, a longer unit cascode that raised icore's rise); open, out of reach
-- `first_stage_pushing`: 51.6 ps/V at slow_cold of its own rail vddm against 20 (first_stage, CI of commit df30b72): the first stage moved from vdd onto the filtered rail vddm, whose first RC section takes about 21 dB off a 50 MHz ripple, so it moves about 4.6 ps/V referred to the pin; the whole path referred to the pin is held by path_supply (9.3 ps/V at slow_cold); the first cut read 30.3 ps/V on vdd; third attempt: the stage at 320 uA read 48.6 ps/V at slow_cold (first_stage on a copy of the buffer), against 54.2 ps/V for the 240 uA stage with the new prescaler as its load, and was not taken because current_running had about 80 uA left (17 uA in the CI of commit df30b72); open, out of reach, three attempts recorded in doc/attempts/ and the row's out_of_reach
-- `chain_supply`: 945 ps/V at slow_cold of vddf against 45 (chain_psv, CI of commit df30b72): one inverter alone moves about 65 ps/V at typ, so no chain of CMOS gain stages can close this row; the spur is closed instead by a second filter section on vddf and held by the rows spur and path_supply; three attempts recorded in doc/attempts/ and the row's out_of_reach (the first cut 980 ps/V, the second filter section, a three-stage chain that found no operating point); open, out of reach
+- `core_amplitude_slope`: 0.109 V/V at slow_hot, 0.108 V/V at fast_hot and 0.083 V/V at slow_cold against 0.05 (push, extraction of the core, CI of commit 34ca772): the core's current follows the unit current, whose 1.25 % rise over 1.08 to 1.32 V the bias shaping at cold turns into about 3.3 % in icore; the supply pushing that the slope feeds holds at 56 to 87 ppm/V against 150; three attempts recorded in doc/attempts/ and the row's out_of_reach (the first cut 0.055 V/V, a two-unit cascode-bias sink, a longer unit cascode that raised icore's rise); open, out of reach
+- `first_stage_pushing`: 51.6 ps/V at slow_cold of its own rail vddm against 20 (first_stage, CI of commit 34ca772): the first stage moved from vdd onto the filtered rail vddm, whose first RC section takes about 21 dB off a 50 MHz ripple, so it moves about 4.6 ps/V referred to the pin; the whole path referred to the pin is held by path_supply (10.3 ps/V at slow_cold); the first cut read 30.3 ps/V on vdd; third attempt: the stage at 320 uA read 48.6 ps/V at slow_cold (first_stage on a copy of the buffer), against 54.2 ps/V for the 240 uA stage with the new prescaler as its load, and was not taken because current_running had about 80 uA left (17 uA in the CI of commit 34ca772); open, out of reach, three attempts recorded in doc/attempts/ and the row's out_of_reach
+- `chain_supply`: 945 ps/V at slow_cold of vddf against 45 (chain_psv, CI of commit 34ca772): one inverter alone moves about 65 ps/V at typ, so no chain of CMOS gain stages can close this row; the spur is closed instead by a second filter section on vddf and held by the rows spur and path_supply; three attempts recorded in doc/attempts/ and the row's out_of_reach (the first cut 980 ps/V, the second filter section, a three-stage chain that found no operating point); open, out of reach
 
 Other open items:
 
-- `frequency_target`: unmet: the clock runs at 2150.6 MHz at typical (wake, typ), 1.65 % above the 2115.8 MHz that the product is meant to deliver; the oscillation sits at fs sqrt(1 + Cm / (C0 + CL)) above the series resonance for any finite load, and no practical capacitor bank closes 1.6 %, so the resonator's series resonance must move about 1.6 % lower
+- `frequency_target`: unmet: the clock runs at 2150.8 MHz at typical (wake, typ, CI of commit 34ca772), 1.65 % above the 2115.8 MHz that the product is meant to deliver; the oscillation sits at fs sqrt(1 + Cm / (C0 + CL)) above the series resonance for any finite load; three attempts recorded in doc/attempts/ (the core as built, 1 and 3 pF more at res, which left n at 1.72 and 0.58 while the clock fell only to 2140.8 and 2131.0 MHz, and a resonator ordered by the datasheet's rule at 2081.56 MHz, on which the clock ran at 2116.08 MHz); open, out of reach on the specification's resonator
 
 ## Wake-up
 
@@ -113,23 +113,23 @@ Frequency at `res` at the push bench's three supply points at each corner of the
 
 | Corner | f at 1.08 V (MHz) | f at 1.2 V (MHz) | f at 1.32 V (MHz) | Pushing (ppm/V) |
 |---|---|---|---|---|
-| typ | 2150.448 | 2150.465 | 2150.480 | 65.0 |
-| slow_hot | 2149.774 | 2149.794 | 2149.810 | 75.5 |
-| slow_cold | 2149.670 | 2149.684 | 2149.698 | 55.9 |
-| fast_hot | 2151.281 | 2151.303 | 2151.321 | 86.3 |
+| typ | 2150.457 | 2150.474 | 2150.489 | 66.6 |
+| slow_hot | 2149.785 | 2149.805 | 2149.821 | 76.2 |
+| slow_cold | 2149.684 | 2149.699 | 2149.712 | 55.9 |
+| fast_hot | 2151.285 | 2151.307 | 2151.325 | 87.3 |
 
 ## Spur
 
 ![Spur](datasheet_spur.png)
 
-Phase sidebands of clk_out for 20 mV at 50 MHz on vdd, spur bench of the sign-off run in `build/signoff/falrin`, from the edges in its 400 to 600 ns window, swept over the offset. Beside them, the raw spectrum gives the sidebands of the fundamental of the whole clk_out waveform over the same window. It holds both edges and the supply's amplitude modulation together, so it need not match the rising-edge figure that the spur row holds.
+Phase sidebands of clk_out for 20 mV at 50 MHz on vdd, spur bench of the sign-off run in `build/signoff/falrin`, from the edges in its 200 to 400 ns window, swept over the offset. Beside them, the raw spectrum gives the sidebands of the fundamental of the whole clk_out waveform over the same window. It holds both edges and the supply's amplitude modulation together, so it need not match the rising-edge figure that the spur row holds.
 
 | Corner | Phase sideband +50 MHz (dBc) | Phase sideband -50 MHz (dBc) | Raw spectrum +50 MHz (dBc) | Raw spectrum -50 MHz (dBc) |
 |---|---|---|---|---|
-| typ | -52.86 | -52.86 | -66.15 | -61.66 |
-| slow_hot | -48.71 | -48.71 | -63.35 | -63.19 |
-| slow_cold | -45.35 | -45.35 | -59.95 | -57.89 |
-| fast_hot | -56.58 | -56.58 | -65.80 | -61.53 |
+| typ | -52.75 | -52.75 | -65.60 | -62.97 |
+| slow_hot | -49.01 | -49.02 | -61.43 | -63.49 |
+| slow_cold | -45.80 | -45.80 | -59.03 | -57.22 |
+| fast_hot | -56.40 | -56.40 | -61.92 | -62.07 |
 
 ## Phase noise
 
@@ -183,6 +183,8 @@ Layout of falrin_det (`layout/png.py`).
 A Colpitts core oscillates above the resonator's series resonance fs for any finite load, at fs sqrt(1 + Cm/(C0 + CL)). With the bench resonator (C0 = 1.5 pF, Cm = 82.26 fF, Lm = 68.79 nH, so fs = 2115.74 MHz) and the load of 0.98 pF that the core puts at `res` (the bench's cload, taken from the measured clock at typ), the clock runs at 2150.55 MHz. A 2115.8 MHz clock therefore needs a resonator with its series resonance near 2081.56 MHz, and you must order it so. Every femtofarad at `res` pulls the clock down by about 6.47 ppm.
 
 The architecture's worked example, 1.2 pF at `res` (C1 = 1.5 pF in series with C2 = 6 pF), would give 2084.29 MHz and 5.48 ppm/fF. The core as drawn loads `res` with less, so the figures above, from the bench's load, are the ones to order by.
+
+You can replay the typical wake-up on a resonator before you order it, for example `make wake VDD=1.2 T=27 FS=2.08156e+09`. FS moves the series resonance and keeps C0, Cm and the unloaded Q.
 
 ## Power-down during a supply ramp
 
