@@ -6,4 +6,4 @@ Run: wake at typ on a copy of the deck with the resonator changed, outside sign-
 
 Figure: clk_out at 2116.08 MHz, 134 ppm above 2115.8 MHz, clk_ready 218.65 ns after the 10 mV start, duty 50.16 %, narrowest pulse 48.99 %.
 
-Outcome: The rule holds, but only on a resonator other than the specification's, whose series resonance is fixed at 2.1158 GHz. On that resonator the clock stays at 2150.6 MHz. This item stays open and out of reach for the bench resonator, and the datasheet gives the rule for the resonator order. The trimmable capacitor bank that comes next corrects spread and drift, not this offset.
+Outcome: The rule holds, but only on a resonator other than the specification's, whose series resonance is fixed at 2.1158 GHz. On the specification's resonator the clock stays near 2150.8 MHz (wake, typ, CI of commit 34ca772). This item stays open and out of reach for the bench resonator, and the datasheet gives the rule for the resonator order. The trimmable capacitor bank that comes next corrects spread and drift, not this offset.
