@@ -12,6 +12,7 @@ import sys
 
 from falrin import post
 from falrin.decks import ROOT, expand, ngspice, print_cpu
+from falrin.model_bench import figure
 from falrin.waves import MeasureError
 
 TRIALS = (0.3, 0.8)
@@ -30,17 +31,10 @@ def deck(body, folder, name, amplitude, source):
     return path
 
 
-def logged(log, name, step):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if not found:
-        raise MeasureError(f"settle_{step}: no {name} printed")
-    return float(found[-1])
-
-
 def growth(folder, step, amplitude, source):
     """Envelope growth rate in 1/s, mean gate-source voltage and gate at rest, from a start at amplitude."""
     log = ngspice(deck("spur_settle.sp", folder, f"settle_{step}", amplitude, source), folder)
-    rate, vgs, gate = (logged(log, name, step) for name in ("growth_per_s", "vgs_mean", "gate_rest"))
+    rate, vgs, gate = (figure(log, name, f"settle_{step}") for name in ("growth_per_s", "vgs_mean", "gate_rest"))
     print(f"settle step {step}: {amplitude * 1e3:.1f} mV grows at {rate:.4g} per second, mean vgs {vgs:.4f} V")
     return rate, vgs, gate
 
