@@ -13,7 +13,7 @@ vpd pd_a 0 0
 ven clk_en 0 0
 vmeter vdd vdd_core 0
 xpd vdd 0 pd_a en enb vddm vddf nbias ncas pbias vgcore falrin_pd
-xref vdd 0 en enb nbias ncas pbias vgcore icore falrin_ref
+xref vdd 0 en enb nbias ncas pbias vgcore icore amp_ok falrin_ref
 xcore vdd_core 0 res icore ncas vgcore falrin_core
 xdet vdd 0 res nbias pbias en amp_ok falrin_det
 xbuf 0 vddm vddf res nbias clk_int falrin_buf

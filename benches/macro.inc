@@ -12,8 +12,10 @@ cpd pd 0 5f
 
 * macro and sequencer
 xana vdd 0 res pd_a clk_en clk_out clk_div amp_ok falrin_analog
-* The sequencer's flip-flops launch 0.17 to 0.39 ns after clk_div over the Liberty corners, which
-* a bench row sweeps through c2q.
+* The routed sequencer launches clk_en 0.30 to 0.82 ns after its clk_div pin (its clock gate and
+* flop, fast and slow Liberty corners with the 5 % derate). The bench's own buffers and bridges take
+* about 0.1 to 0.2 ns of that, so a bench row sweeps c2q from 0.17 to 0.65 ns. current.sp defines falrin_seq_cosim over the synthesised kit cells
+* in place of the d_cosim model, so keep its ports in step with this line.
 .param c2q=10p
 xseq vdd 0 pd clk_div amp_ok clk_en clk_ready pd_a falrin_seq_cosim clock_to_output={c2q}
 cload clk_out 0 50f

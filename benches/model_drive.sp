@@ -11,7 +11,9 @@ vpd pd_a 0 0
 vready amp_ok_low 0 0
 vclken clk_en 0 0
 xpd vdd 0 pd_a en enb vddm vddf nbias ncas pbias vgcore falrin_pd
-xref vdd 0 en enb nbias ncas pbias vgcore icore falrin_ref
+* The start-up boost is held off, as amp_ok holds it once it has risen, so each trial starts
+* from the running tail current.
+xref vdd 0 en enb nbias ncas pbias vgcore icore vdd falrin_ref
 xcore vdd 0 res icore ncas vgcore falrin_core
 xdet vdd 0 res nbias pbias en amp_ok falrin_det
 xbuf 0 vddm vddf res nbias clk_int falrin_buf

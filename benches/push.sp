@@ -15,7 +15,9 @@ vpd pd_a 0 0
 vready amp_ok_low 0 0
 vclken clk_en 0 0
 xpd vdd 0 pd_a en enb vddm vddf nbias ncas pbias vgcore falrin_pd
-xref vdd 0 en enb nbias ncas pbias vgcore icore falrin_ref
+* The start-up boost is held off, as amp_ok holds it once it has risen, so each trial starts
+* from the running tail current.
+xref vdd 0 en enb nbias ncas pbias vgcore icore vdd falrin_ref
 vmeter vdd vdd_core 0
 xcore vdd_core 0 res icore ncas vgcore falrin_core
 xdet vdd 0 res nbias pbias en amp_ok falrin_det
@@ -26,21 +28,11 @@ cload clk_out 0 50f
 xres res 0 0 falrin_resonator astart={astart} cload=1.1p
 
 * saturation voltages from replicas
-* The extraction renames and splits the core's devices, so their own vdss cannot be probed. Each
-* replica is one finger of its device, held by ideal followers at that device's terminal voltages and
-* fed from a follower of vdd, so it draws nothing from the macro. Its vdss is then the device's own.
-emd m1d 0 vdd 0 1
-em1g m1g 0 xcore.gate 0 1
-em1s m1s 0 xcore.src 0 1
-xm1rep m1d m1g m1s 0 sg13_lv_nmos w=5u l=0.13u ad={5u*0.29u} as={5u*0.29u} pd={5u+0.58u} ps={5u+0.58u}
-emcd mcd 0 xcore.src 0 1
-emcs mcs 0 xcore.tail 0 1
-xmcrep mcd ncas mcs 0 sg13_lv_nmos w=5u l=0.13u ad={5u*0.29u} as={5u*0.29u} pd={5u+0.58u} ps={5u+0.58u}
-emtd mtd 0 xcore.tail 0 1
-xmtrep mtd icore 0 0 sg13_lv_nmos w=10u l=1u ad={10u*0.29u} as={10u*0.29u} pd={10u+0.58u} ps={10u+0.58u}
+.include $ROOT/benches/core_replicas.inc
+xrep vdd xcore.gate xcore.src xcore.tail ncas icore core_replicas
 
 .save v(res) v(xcore.src) v(clk_int) v(vddf) v(vdd) v(xcore.gate) v(xcore.tail) i(vmeter)
-+ @n.xm1rep.nsg13_lv_nmos[vdss] @n.xmcrep.nsg13_lv_nmos[vdss] @n.xmtrep.nsg13_lv_nmos[vdss]
++ @n.xrep.xm1rep.nsg13_lv_nmos[vdss] @n.xrep.xmcrep.nsg13_lv_nmos[vdss] @n.xrep.xmtrep.nsg13_lv_nmos[vdss]
 
 * core's source at its running level through the operating point
 * M1 conducts only near the peaks of a large swing, so its source sits a few hundred mV higher
@@ -176,9 +168,9 @@ foreach supply 1.08 1.2 1.32
   echo "core_ma_$&points = $&core_ma"
 
   * saturation margins over the last cycles, node voltages less the replicas' vdss
-  let m1 = v(vdd) - v(xcore.src) - @n.xm1rep.nsg13_lv_nmos[vdss]
-  let mc = v(xcore.src) - v(xcore.tail) - @n.xmcrep.nsg13_lv_nmos[vdss]
-  let mt = v(xcore.tail) - @n.xmtrep.nsg13_lv_nmos[vdss]
+  let m1 = v(vdd) - v(xcore.src) - @n.xrep.xm1rep.nsg13_lv_nmos[vdss]
+  let mc = v(xcore.src) - v(xcore.tail) - @n.xrep.xmcrep.nsg13_lv_nmos[vdss]
+  let mt = v(xcore.tail) - @n.xrep.xmtrep.nsg13_lv_nmos[vdss]
   meas tran m1_min min m1 from=$&window_from to=$&run_end
   meas tran mc_min min mc from=$&window_from to=$&run_end
   meas tran mt_min min mt from=$&window_from to=$&run_end

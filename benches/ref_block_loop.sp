@@ -9,7 +9,8 @@ venb enb_drive 0 0
 renb enb_drive enb 1k
 
 * place the reference
-xref vdd 0 en enb nbias ncas pbias vgcore icore falrin_ref
+* amp_ok high, the boost off as in the running state
+xref vdd 0 en enb nbias ncas pbias vgcore icore vdd falrin_ref
 
 * load the bias lines with the power-down clamps, held off
 xclampn nbias enb 0 0 sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={1u+0.58u} ps={1u+0.58u}

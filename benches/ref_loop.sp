@@ -8,7 +8,8 @@ rpd pd_drive pd_a 1k
 
 * place the blocks
 xpd vdd 0 pd_a en enb vddm vddf nbias ncas pbias vgcore falrin_pd
-xref vdd 0 en enb nbias ncas pbias vgcore icore falrin_ref
+* amp_ok high, the boost off as in the running state
+xref vdd 0 en enb nbias ncas pbias vgcore icore vdd falrin_ref
 xdecap vdd 0 falrin_decap
 
 * load icore and ncas like the core's diode and tail

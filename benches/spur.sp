@@ -18,8 +18,9 @@ vpd pdsrc 0 0
 
 * core's source at its running level, from the settling decks
 * Started from rest, the source would rise within a few cycles, lift the gate through C1, and the
-* gate would settle back through its 50 kOhm bias resistor over about a microsecond.
-.ic v(xana.xcore.src)={src_start}
+* gate would settle back through its 50 kOhm bias resistor over about a microsecond. amp_ok starts
+* high, so the tail starts at its running current rather than with the start-up boost.
+.ic v(xana.xcore.src)={src_start} v(amp_ok)={vdd}
 
 .save v(res) v(clk_out) v(xana.vddf) v(clk_ready) v(vdd)
 .tran 10p 400n 0 12p

@@ -48,9 +48,9 @@ XMN3 o3 x3 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad={3u*0.19u} as={3u*0.21u} pd
 XMP3 o3 x3 vddf vddf sg13_lv_pmos w=6u l=0.13u ng=2 ad={6u*0.19u} as={6u*0.21u} pd={6u+2*0.38u} ps={6u+2*0.38u} $ same as XMP2
 XMN4 o4 o3 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad={3u*0.19u} as={3u*0.21u} pd={3u+2*0.38u} ps={3u+2*0.38u} $ taper 1.5
 XMP4 o4 o3 vddf vddf sg13_lv_pmos w=6u l=0.13u ng=2 ad={6u*0.19u} as={6u*0.21u} pd={6u+2*0.38u} ps={6u+2*0.38u} $ taper 1.5
-XMN5 clk_int o4 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad={6u*0.19u} as={6u*0.21u} pd={6u+2*0.38u} ps={6u+2*0.38u} $ drives about 30 fF of gate input
-XMP5 clk_int o4 vddf vddf sg13_lv_pmos w=12u l=0.13u ng=4 ad={12u*0.19u} as={12u*0.21u} pd={12u+4*0.38u} ps={12u+4*0.38u} $ drives about 30 fF of gate input
-XCW3 clk_int vss cparasitic c=5f $ route to the gate
+XMN5 clk_int o4 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ad={5u*0.19u} as={5u*0.21u} pd={5u+2*0.38u} ps={5u+2*0.38u} $ drives about 22 fF of gate input and the route
+XMP5 clk_int o4 vddf vddf sg13_lv_pmos w=10u l=0.13u ng=4 ad={10u*0.19u} as={10u*0.21u} pd={10u+4*0.38u} ps={10u+4*0.38u} $ drives about 22 fF of gate input and the route, 2.5 um fingers
+XCW3 clk_int vss cparasitic c=5f $ about 25 um from the last inverter to the edge of the block, the gap to the gate is in the analog top
 
 * replicas of the AC-coupled inverters, input tied to output
 XMN2R r2 r2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad={0.5u*0.34u} as={0.5u*0.34u} pd={2*0.5u+0.68u} ps={2*0.5u+0.68u} $ sixth of XMN2

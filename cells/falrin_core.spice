@@ -17,9 +17,9 @@ XMD dmid icore vss vss sg13_lv_nmos w=20u l=1u ng=2 ad={20u*0.19u} as={20u*0.21u
 XMDC icore ncas dmid vss sg13_lv_nmos w=10u l=0.13u ng=2 ad={10u*0.19u} as={10u*0.21u} pd={10u+2*0.38u} ps={10u+2*0.38u} $ low-voltage cascode in the cascode's row, so the diode sees about the tail's Vds
 
 * gate bias and damping
-XRDa res gate vss rsil w=31.25u l=0.5u $ four in parallel, 0.1 Ohm that damps the 20 GHz loop of C0, bumps and core, for about 2 % of the margin at the clock
-XRDb res gate vss rsil w=31.25u l=0.5u $ damping
-XRDc res gate vss rsil w=31.25u l=0.5u $ damping
-XRDd res gate vss rsil w=31.25u l=0.5u $ damping
+XRDa res gate vss rsil w=15.6u l=0.5u $ four in parallel, 0.2 Ohm that damps the 20 GHz loop of C0, bumps and core with the start-up boost on at fast_hot, for about 4 % of the margin at the clock
+XRDb res gate vss rsil w=15.6u l=0.5u $ damping
+XRDc res gate vss rsil w=15.6u l=0.5u $ damping
+XRDd res gate vss rsil w=15.6u l=0.5u $ damping
 XRB vgcore gate vss rhigh w=0.5u l=17u $ about 50 kOhm, 0.1 ohm added to Rm at the motional branch
 .ends

@@ -2,8 +2,8 @@
 .subckt falrin_gate vddf vss clk_int clk_en amp_ok clk_out clk_div
 
 * local inverted clock
-XMNCK ckb clk_int vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ one stage from clk_int keeps the clock pair skew near 20 ps
-XMPCK ckb clk_int vddf vddf sg13_lv_pmos w=4u l=0.13u ng=1 ad={4u*0.34u} as={4u*0.34u} pd={2*4u+0.68u} ps={2*4u+0.68u} $ one stage from clk_int keeps the clock pair skew near 20 ps
+XMNCK ckb clk_int vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad={1.5u*0.34u} as={1.5u*0.34u} pd={2*1.5u+0.68u} ps={2*1.5u+0.68u} $ one stage from clk_int keeps the clock pair skew near 20 ps
+XMPCK ckb clk_int vddf vddf sg13_lv_pmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ one stage from clk_int keeps the clock pair skew near 20 ps
 
 * While amp_ok is low the select and capture registers are cleared and the enable latch is
 * closed. amp_ok is a vdd level, which only turns the reset pull-ups harder off.
@@ -11,29 +11,30 @@ XMPCK ckb clk_int vddf vddf sg13_lv_pmos w=4u l=0.13u ng=1 ad={4u*0.34u} as={4u*
 * divide-by-4 Johnson counter on rising edges
 * Each bit is a true single-phase clocked flop, because the static master-slave flops took more
 * than one period around the loop at ss and -20 C below 1.05 V on vddf and divided by 5. The
-* counter has no reset, since each of its four states is part of its cycle.
-XMNFA1 fa1 q2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ first stage, follows q2b while clk_int is low
-XMPFA1 fax q2b vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ first stage, follows q2b while clk_int is low
-XMPFA2 fa1 clk_int fax vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ first stage, follows q2b while clk_int is low
-XMPFA3 fa2 clk_int vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, precharged while clk_int is low
-XMNFA2 fa2 fa1 fay vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, evaluates on the rising edge
-XMNFA3 fay clk_int vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, evaluates on the rising edge
-XMPFA4 q1b fa2 vddf vddf sg13_lv_pmos w=4u l=0.13u ng=1 ad={4u*0.34u} as={4u*0.34u} pd={2*4u+0.68u} ps={2*4u+0.68u} $ output stage, holds while clk_int is low
-XMNFA4 q1b clk_int faz vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
-XMNFA5 faz fa2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
+* counter has no reset, since each of its four states is part of its cycle. Its devices are at half the
+* first cut's widths, because the clock load on clk_int cost more current than the counter needs for speed.
+XMNFA1 fa1 q2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad={0.5u*0.34u} as={0.5u*0.34u} pd={2*0.5u+0.68u} ps={2*0.5u+0.68u} $ first stage, follows q2b while clk_int is low
+XMPFA1 fax q2b vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ first stage, follows q2b while clk_int is low
+XMPFA2 fa1 clk_int fax vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ first stage, follows q2b while clk_int is low
+XMPFA3 fa2 clk_int vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ second stage, precharged while clk_int is low
+XMNFA2 fa2 fa1 fay vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ second stage, evaluates on the rising edge
+XMNFA3 fay clk_int vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ second stage, evaluates on the rising edge
+XMPFA4 q1b fa2 vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
+XMNFA4 q1b clk_int faz vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ output stage, holds while clk_int is low
+XMNFA5 faz fa2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ output stage, holds while clk_int is low
 XMNQ1 q1 q1b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad={1.5u*0.34u} as={1.5u*0.34u} pd={2*1.5u+0.68u} ps={2*1.5u+0.68u} $ true output into the second bit and clk_div
 XMPQ1 q1 q1b vddf vddf sg13_lv_pmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ true output into the second bit and clk_div
 XMNK1 q1b q1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*0.3u+0.68u} ps={2*0.3u+0.68u} $ weak keeper, holds q1b if the clock stops
 XMPK1 q1b q1 vddf vddf sg13_lv_pmos w=0.3u l=0.5u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*0.3u+0.68u} ps={2*0.3u+0.68u} $ weak keeper, holds q1b if the clock stops
-XMNFB1 fb1 q1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ first stage, follows q1 while clk_int is low
-XMPFB1 fbx q1 vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ first stage, follows q1 while clk_int is low
-XMPFB2 fb1 clk_int fbx vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ first stage, follows q1 while clk_int is low
-XMPFB3 fb2 clk_int vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, precharged while clk_int is low
-XMNFB2 fb2 fb1 fby vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, evaluates on the rising edge
-XMNFB3 fby clk_int vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, evaluates on the rising edge
-XMPFB4 q2b fb2 vddf vddf sg13_lv_pmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ output stage, holds while clk_int is low
-XMNFB4 q2b clk_int fbz vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
-XMNFB5 fbz fb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
+XMNFB1 fb1 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad={0.5u*0.34u} as={0.5u*0.34u} pd={2*0.5u+0.68u} ps={2*0.5u+0.68u} $ first stage, follows q1 while clk_int is low
+XMPFB1 fbx q1 vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ first stage, follows q1 while clk_int is low
+XMPFB2 fb1 clk_int fbx vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ first stage, follows q1 while clk_int is low
+XMPFB3 fb2 clk_int vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ second stage, precharged while clk_int is low
+XMNFB2 fb2 fb1 fby vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ second stage, evaluates on the rising edge
+XMNFB3 fby clk_int vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ second stage, evaluates on the rising edge
+XMPFB4 q2b fb2 vddf vddf sg13_lv_pmos w=1.5u l=0.13u ng=1 ad={1.5u*0.34u} as={1.5u*0.34u} pd={2*1.5u+0.68u} ps={2*1.5u+0.68u} $ output stage, holds while clk_int is low
+XMNFB4 q2b clk_int fbz vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ output stage, holds while clk_int is low
+XMNFB5 fbz fb2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ output stage, holds while clk_int is low
 XMNQ2 q2 q2b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*0.6u+0.68u} ps={2*0.6u+0.68u} $ keeper inverter only
 XMPQ2 q2 q2b vddf vddf sg13_lv_pmos w=1.2u l=0.13u ng=1 ad={1.2u*0.34u} as={1.2u*0.34u} pd={2*1.2u+0.68u} ps={2*1.2u+0.68u} $ keeper inverter only
 XMNK2 q2b q2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*0.3u+0.68u} ps={2*0.3u+0.68u} $ weak keeper, holds q2b if the clock stops
@@ -127,12 +128,24 @@ XMPLB2 lbk ckl lb vddf sg13_lv_pmos w=0.4u l=0.13u ng=1 ad={0.4u*0.34u} as={0.4u
 XMPRLB lb amp_ok vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ reset pull-up closes the gate
 
 * clock AND and output driver
-XMNAG clkn clk_int stack_g vss sg13_lv_nmos w=4u l=0.13u ng=1 ad={4u*0.34u} as={4u*0.34u} pd={2*4u+0.68u} ps={2*4u+0.68u} $ clk_int on the device next to the output, sized for equal edges
-XMNBG stack_g en_r vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad={4u*0.34u} as={4u*0.34u} pd={2*4u+0.68u} ps={2*4u+0.68u} $ clk_int on the device next to the output, sized for equal edges
-XMPAG clkn clk_int vddf vddf sg13_lv_pmos w=4.5u l=0.13u ng=1 ad={4.5u*0.34u} as={4.5u*0.34u} pd={2*4.5u+0.68u} ps={2*4.5u+0.68u} $ clk_int on the device next to the output, sized for equal edges
-XMPBG clkn en_r vddf vddf sg13_lv_pmos w=4.5u l=0.13u ng=1 ad={4.5u*0.34u} as={4.5u*0.34u} pd={2*4.5u+0.68u} ps={2*4.5u+0.68u} $ clk_int on the device next to the output, sized for equal edges
-XMNOUT clk_out clkn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad={4u*0.34u} as={4u*0.34u} pd={2*4u+0.68u} ps={2*4u+0.68u} $ 50 fF load, edges about 20 ps
-XMPOUT clk_out clkn vddf vddf sg13_lv_pmos w=8u l=0.13u ng=1 ad={8u*0.34u} as={8u*0.34u} pd={2*8u+0.68u} ps={2*8u+0.68u} $ 50 fF load, edges about 20 ps
+XMNAG clkn clk_int stack_g vss sg13_lv_nmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ clk_int on the device next to the output, sized for equal edges
+XMNBG stack_g en_r vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ clk_int on the device next to the output, sized for equal edges
+XMPAG clkn clk_int vddf vddf sg13_lv_pmos w=3.4u l=0.13u ng=1 ad={3.4u*0.34u} as={3.4u*0.34u} pd={2*3.4u+0.68u} ps={2*3.4u+0.68u} $ clk_int on the device next to the output, sized for equal edges
+XMPBG clkn en_r vddf vddf sg13_lv_pmos w=3.4u l=0.13u ng=1 ad={3.4u*0.34u} as={3.4u*0.34u} pd={2*3.4u+0.68u} ps={2*3.4u+0.68u} $ clk_int on the device next to the output, sized for equal edges
+XMNOUT clk_out clkn vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ 50 fF load, edges about 25 ps
+XMPOUT clk_out clkn vddf vddf sg13_lv_pmos w=6u l=0.13u ng=1 ad={6u*0.34u} as={6u*0.34u} pd={2*6u+0.68u} ps={2*6u+0.68u} $ 50 fF load at three quarters of the first cut's width, about 25 uA less with the AND before it
 XCW1 clkn vss cparasitic c=2f $ driver input route
 XCW2 clk_out vss cparasitic c=5f $ output route
+
+* estimated route loads
+* Routes are taken at 0.2 fF/um. The nodes inside a series stack share their diffusion and have no route.
+XCW3 clk_int vss cparasitic c=8f $ about 40 um of spine and stubs to the counter, the registers, the latch and the AND
+XCW4 ckb vss cparasitic c=5f $ about 25 um to the select and capture registers
+XCW5 ckl vss cparasitic c=1f $ about 5 um, the inverter sits at the latch
+XCW6 fa2 vss cparasitic c=0.5f $ about 2 um inside the first bit
+XCW7 fb2 vss cparasitic c=0.5f $ about 2 um inside the second bit
+XCW8 q1 vss cparasitic c=3f $ about 15 um to the second bit, its keeper and the clk_div buffer
+XCW9 q1b vss cparasitic c=2f $ about 10 um to its inverter, keeper and the state decode
+XCW10 q2b vss cparasitic c=3f $ about 15 um back to the first bit, its keeper and the state decode
+XCW11 clk_div vss cparasitic c=2f $ about 10 um to the edge of the block
 .ends

@@ -1,5 +1,5 @@
 * Falrin bias reference
-.subckt falrin_ref vdd vss en enb nbias ncas pbias vgcore icore
+.subckt falrin_ref vdd vss en enb nbias ncas pbias vgcore icore amp_ok
 
 * set the unit current
 XMN1 a1 nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ nbias diode, 10 uA at gm/ID 13
@@ -15,8 +15,8 @@ XMPC2 nbias pcas p2 vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd=
 * bias the NMOS cascodes
 XMP3 p3 pbias vdd vdd sg13_lv_pmos w=8u l=1u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ unit source
 XMPC3 ncas pcas p3 vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ cascode
-XMNR ncas ncas c1 vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ replica of a unit cascode with the same body bias
-XRC c1 vss vss rppd w=0.5u l=52u $ 26.5 kOhm, the core tail sits 45 mV above its vdss at slow_cold and 70 mV at fast_hot
+XMNR ncas ncas c1 vss sg13_lv_nmos w=10u l=0.13u ng=2 ad={10u*0.19u} as={10u*0.21u} pd={10u+2*0.38u} ps={10u+2*0.38u} $ two 5 um fingers as in the core cascode, sigma of Vt 3.4 mV against 7.7 mV for one 2 um device
+XRC c1 vss vss rppd w=0.5u l=66.5u $ 34 kOhm, makes up most of the replica's 100 mV lower Vgs, which leaves the core cascode and tail about 20 mV each at slow_hot and slow_cold
 
 * bias the PMOS cascodes
 XRP vdd p4 vss rppd w=0.5u l=38u $ 20 kOhm, 0.22 V across each PMOS mirror device
@@ -28,7 +28,7 @@ XMN5 pcas nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4
 * its overlap and channel capacitances move with that voltage and set the supply pushing. The drop
 * is I*R of the reference, so it grows at fast_hot where the swing is largest.
 XMSV vtop enb vdd vdd sg13_lv_pmos w=4u l=0.2u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ cut-off, 8 mV when on, l=0.2u for leakage
-XRV vtop vgcore vss rppd w=0.5u l=50u $ 25.5 kOhm, 0.25 V below vdd at typ, 0.20 V at slow_cold and 0.33 V at fast_hot
+XRV vtop vgcore vss rppd w=0.5u l=44u $ 22.5 kOhm, 0.22 V below vdd at typ, 0.18 V at slow_cold and 0.29 V at fast_hot, which leaves the core cascode about 23 mV at slow_hot and M1 about 70 mV at fast_hot
 XMNCV vgcore ncas w1 vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ unit cascode, keeps the drop independent of vdd
 XMNV w1 nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit sink
 
@@ -48,15 +48,21 @@ XMSR start nbias vss vss sg13_lv_nmos w=1u l=1u ad={1u*0.29u} as={1u*0.29u} pd={
 * temperature coefficient and wide spread), which offsets most of the unit current's fall there.
 * The output's cascode has a bias of its own, a unit-current drop below vdd, because pcas would push
 * the output, with its larger overdrive, out of saturation at 1.08 V.
-XRK vdd kr vss rhigh w=1u l=6u $ about 8 kOhm, 85 mV at typ
+XRK vdd kr vss rhigh w=1u l=5u $ about 6.7 kOhm, sets the 1.6 mA tail at typ
 XMPX kg kg kr vdd sg13_lv_pmos w=16u l=2u ng=4 ad={16u*0.19u} as={16u*0.21u} pd={16u+4*0.38u} ps={16u+4*0.38u} $ unit diode
 XMNCX kg ncas kn vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ unit cascode
 XMNX kn nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit sink
-XMPK k1 kg vdd vdd sg13_lv_pmos w=44u l=2u ng=11 ad={44u*0.19u} as={44u*0.21u} pd={44u+11*0.38u} ps={44u+11*0.38u} $ 63 uA into the core's diode at typ, 55 uA at slow_cold, 73 uA at fast_hot
+XMPK k1 kg vdd vdd sg13_lv_pmos w=44u l=2u ng=11 ad={44u*0.19u} as={44u*0.21u} pd={44u+11*0.38u} ps={44u+11*0.38u} $ 60 uA into the core's diode at typ, 52 uA at slow_cold, 73 uA at fast_hot
 XMPCK icore kc k1 vdd sg13_lv_pmos w=44u l=0.5u ng=11 ad={44u*0.19u} as={44u*0.21u} pd={44u+11*0.38u} ps={44u+11*0.38u} $ cascode
 XRKC vdd kt vss rppd w=0.5u l=73u $ 38 kOhm, 0.3 V for the output at slow_cold
 XMPKR kc kc kt vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ replica of the cascode at its current density
 XMNKR kc nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit sink
+* start-up boost, removed by amp_ok
+* The tail gate carries about 7 pF, so the boost decays over some 10 ns once amp_ok rises, and the
+* source and gate of M1 move slowly enough for the buffer's coupling to follow.
+XMSB kb amp_ok vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad={8u*0.19u} as={8u*0.21u} pd={8u+2*0.38u} ps={8u+2*0.38u} $ switch on the source side, a few mV at 21 uA
+XMPB k2 kg kb vdd sg13_lv_pmos w=24u l=2u ng=6 ad={24u*0.19u} as={24u*0.21u} pd={24u+6*0.38u} ps={24u+6*0.38u} $ six fingers of XMPK, about 50 % more tail current while amp_ok is low
+XMPCB icore kc k2 vdd sg13_lv_pmos w=24u l=0.5u ng=6 ad={24u*0.19u} as={24u*0.21u} pd={24u+6*0.38u} ps={24u+6*0.38u} $ cascode at XMPCK's density
 XMKP kg en vdd vdd sg13_lv_pmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={1u+0.58u} ps={1u+0.58u} $ holds the output off in power-down
 XMKN icore enb vss vss sg13_lv_nmos w=1u l=0.13u ad={1u*0.29u} as={1u*0.29u} pd={1u+0.58u} ps={1u+0.58u} $ empties the core's diode and tail gate in power-down
 

@@ -13,7 +13,7 @@ xin_pd pd_gate pd vdd vss sg13g2_buf_1
 * Cross into the logic
 * The bridges take absolute levels, so they follow the deck's vdd. Every delay
 * is set here because XSPICE defaults to 1 ns. clock_to_output stands for the
-* flip-flops' own delay (0.17 to 0.39 ns over the Liberty corners) and applies
+* clock gate and flip-flops' own delay (macro.inc gives its range) and applies
 * to every output of the logic.
 .model falrin_seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2}
 + rise_delay=10p fall_delay=10p)

@@ -156,12 +156,20 @@ def thermal_amplitude(resonator, mode, temp_c):
 
 
 class Load:
-    """The load at res from the AC run, and its change with amplitude from the drive run."""
+    """The load at res from the AC run, and its change with amplitude from the drive run.
 
-    def __init__(self, frequency, y_small, drive_amplitude, drive_y, core=None, drive_frequency=None):
+    reach scales the amplitudes of the drive run, for a load whose core runs at another current than
+    the drive run's: the start-up boost's load is measured by AC with the boost on, while the drive
+    run holds it off, and the core compresses at an amplitude in proportion to its current.
+    """
+
+    def __init__(self, frequency, y_small, drive_amplitude, drive_y, core=None, drive_frequency=None, reach=1.0):
         self.frequency = np.asarray(frequency, float)
         self.y_small = np.asarray(y_small, complex)
         self.core = core or Core()
+        if not reach > 0:
+            raise ModelError(f"the drive run's amplitude scale {reach} is not positive")
+        self.reach = reach
         amplitude = np.asarray(drive_amplitude, float)
         if len(amplitude) < 3 or np.any(np.diff(amplitude) <= 0):
             raise ModelError("the drive run needs three or more rising amplitudes")
@@ -174,12 +182,19 @@ class Load:
         if np.any(~np.isfinite(self.scale)):
             raise ModelError("the drive run's conductance is not finite")
 
+    def scale_of_amplitude(self):
+        """Factor from the drive run's amplitudes to this load's."""
+        return self.core.amplitude_scale() * self.reach
+
+    def smallest(self):
+        return float(self.amplitude[0]) * self.scale_of_amplitude()
+
     def largest(self):
-        return float(self.amplitude[-1]) * self.core.amplitude_scale()
+        return float(self.amplitude[-1]) * self.scale_of_amplitude()
 
     def at(self, amplitude):
         """Load admittance over the frequency grid at an amplitude at res."""
-        seen = amplitude / self.core.amplitude_scale()
+        seen = amplitude / self.scale_of_amplitude()
         if seen > self.amplitude[-1] * (1 + 1e-9):
             raise ModelError(f"{amplitude * 1e3:.0f} mV is past the drive run's {self.largest() * 1e3:.0f} mV")
         log_a = np.log(max(seen, self.amplitude[0]))
@@ -234,7 +249,7 @@ def growth_time(resonator, load, start, stop, points=120):
 
 def steady_amplitude(resonator, load, points=60):
     """Amplitude at res where n falls to 1."""
-    amplitudes = np.geomspace(load.amplitude[0] * load.core.amplitude_scale(), load.largest(), points)
+    amplitudes = np.geomspace(load.smallest(), load.largest(), points)
     margins = np.array([oscillation(resonator, load.frequency, load.at(a)).n for a in amplitudes])
     below = np.nonzero(margins <= 1)[0]
     if margins[0] <= 1:
@@ -342,7 +357,7 @@ def wake_up(figures, resonator, load, start=None, settled=False):
     if the envelope had settled (det_settled). A core that never wakes is given the model's horizon,
     far past the limit.
     """
-    small = oscillation(resonator, load.frequency, load.at(load.amplitude[0] * load.core.amplitude_scale()))
+    small = oscillation(resonator, load.frequency, load.at(load.smallest()))
     thermal = thermal_amplitude(resonator, small, figures["temp_c"])
     begin = thermal if start is None else start
     rise, silent, threshold = figures["det_rise_v"], figures["det_silent_s"], figures["threshold_v"]
@@ -371,27 +386,45 @@ def wake_up(figures, resonator, load, start=None, settled=False):
 
 
 def load_from(fit, core=None):
-    """The load at res from one corner's saved block figures."""
+    """The load at res while the core starts, with the start-up boost on, from one corner's block figures.
+
+    The drive run holds the boost off, so its amplitudes are scaled by the boost's current ratio.
+    """
     core = core or Core(current=fit["core_current_a"])
     return Load(fit["frequency"], np.array(fit["y_re"]) + 1j * np.array(fit["y_im"]), fit["drive_amplitude"],
+                np.array(fit["drive_y_re"]) + 1j * np.array(fit["drive_y_im"]), core, fit["drive_frequency"],
+                reach=fit["core_current_a"] / fit["core_running_a"])
+
+
+def running_load(fit, core=None):
+    """The load at res once amp_ok has removed the start-up boost, for the steady amplitude."""
+    core = core or Core(current=fit["core_running_a"])
+    return Load(fit["frequency"], np.array(fit["y_run_re"]) + 1j * np.array(fit["y_run_im"]), fit["drive_amplitude"],
                 np.array(fit["drive_y_re"]) + 1j * np.array(fit["drive_y_im"]), core, fit["drive_frequency"])
 
 
 def supply_loads(fit):
-    """The load at res at each supply of the pushing, from its AC and drive runs."""
+    """The running load at res at each supply of the pushing, from its AC and drive runs."""
     loads = {}
     for supply, table in fit["supply_drives"].items():
         y_re, y_im = fit["supplies"][supply]
         loads[float(supply)] = Load(fit["frequency"], np.array(y_re) + 1j * np.array(y_im), table["amplitude"],
-                                    np.array(table["y_re"]) + 1j * np.array(table["y_im"]), Core(current=fit["core_current_a"]),
+                                    np.array(table["y_re"]) + 1j * np.array(table["y_im"]), Core(current=fit["core_running_a"]),
                                     table["frequency"])
     return loads
 
 
 def evaluate(fit, resonator=None, core=None):
-    """Every model figure from one corner's block figures."""
+    """Every model figure from one corner's block figures.
+
+    The wake-up grows on the load with the start-up boost on, and the steady amplitude, the phase
+    noise and the pushing are taken on the running load, once amp_ok has removed the boost. A core
+    changed from the command line scales both loads alike.
+    """
     resonator = resonator or Resonator()
     load = load_from(fit, core)
+    running = running_load(fit, core and dataclasses.replace(core, current=fit["core_running_a"],
+                                                             current_new=core.current_new and core.current_new * fit["core_running_a"] / core.current))
     wake = wake_up(fit, resonator, load)
     figures = {"wake_us": wake["ready_s"] * 1e6, "ready_in_horizon": wake["ready_in_horizon"], "n": wake["n"],
                "tau_ns": wake["tau_s"] * 1e9, "thermal_uv": wake["thermal_v"] * 1e6, "growth_ns": wake["growth_s"] * 1e9,
@@ -406,9 +439,10 @@ def evaluate(fit, resonator=None, core=None):
         figures["wake_at_least"] = 1
     if not wake["ready_in_horizon"] or wake["at_least"]:
         return figures
-    amplitude = steady_amplitude(resonator, load)
+    figures["n_running"] = oscillation(resonator, running.frequency, running.at(running.smallest())).n
+    amplitude = steady_amplitude(resonator, running)
     figures["steady_mv"] = amplitude * 1e3
-    noise = phase_noise(resonator, load, amplitude, (fit["noise_rf_f"], fit["noise_rf_v"]),
+    noise = phase_noise(resonator, running, amplitude, (fit["noise_rf_f"], fit["noise_rf_v"]),
                         (fit["noise_lf_f"], fit["noise_lf_v"]), fit["temp_c"])
     figures |= noise
     if not load.core.changed():

@@ -173,9 +173,14 @@ def block_figures(folder, resonator, temp_c, every_supply=True):
     fit["unit_current_a"] = figure(bias, "unit_current_ua", "bias") * 1e-6
     fit["core_current_a"] = figure(bias, "core_current_ma", "bias") * 1e-3
 
-    run(folder, "model_core.sp", "core")
+    core = run(folder, "model_core.sp", "core")
+    fit["core_running_a"] = figure(core, "core_running_ma", "core") * 1e-3
     frequency, y_small = read_load(folder / "model_ac_corner")
     fit["frequency"], fit["y_re"], fit["y_im"] = frequency.tolist(), y_small.real.tolist(), y_small.imag.tolist()
+    running_frequency, y_running = read_load(folder / "model_ac_running")
+    if not np.array_equal(running_frequency, frequency):
+        raise MeasureError("model_ac_running: its frequencies differ from model_ac_corner's")
+    fit["y_run_re"], fit["y_run_im"] = y_running.real.tolist(), y_running.imag.tolist()
     fit["supplies"] = {}
     for supply, name in SUPPLIES.items():
         _, y = read_load(folder / name)
@@ -184,14 +189,15 @@ def block_figures(folder, resonator, temp_c, every_supply=True):
         f, v = read_noise(folder / f"model_noise_{band}")
         fit[f"noise_{band}_f"], fit[f"noise_{band}_v"] = f.tolist(), v.tolist()
     small = model.oscillation(resonator, frequency, y_small)
-    print(f"core: small-signal n = {small.n:.3f} at {small.frequency / 1e6:.2f} MHz")
+    running = model.oscillation(resonator, frequency, y_running)
+    print(f"core: small-signal n = {small.n:.3f} with the start-up boost, {running.n:.3f} without, at {small.frequency / 1e6:.2f} MHz")
 
     supply = float(os.environ["SIGNOFF_VDD"])
-    amplitude, admittance = drive(folder, "drive", supply, small.frequency)
-    fit["drive_frequency"] = small.frequency
+    amplitude, admittance = drive(folder, "drive", supply, running.frequency)
+    fit["drive_frequency"] = running.frequency
     fit["drive_amplitude"] = amplitude.tolist()
     fit["drive_y_re"], fit["drive_y_im"] = admittance.real.tolist(), admittance.imag.tolist()
-    offset = admittance[0].real / np.interp(small.frequency, frequency, y_small.real) - 1
+    offset = admittance[0].real / np.interp(running.frequency, frequency, y_running.real) - 1
     print(f"drive: conductance at {amplitude[0] * 1e3:.1f} mV within {offset * 100:+.1f} % of the AC run")
 
     if small.n <= 1:
@@ -200,7 +206,7 @@ def block_figures(folder, resonator, temp_c, every_supply=True):
                 "det_silent_s": None, "det_settled": False}
         return fit
 
-    load = model.Load(frequency, y_small, amplitude, admittance, model.Core(current=fit["core_current_a"]), small.frequency)
+    load = model.load_from(fit)
     fit |= detector_figures(folder, resonator, load, fit["unit_current_a"], small.frequency)
     if not every_supply:
         return fit
@@ -209,7 +215,7 @@ def block_figures(folder, resonator, temp_c, every_supply=True):
     fit["supply_drives"] = {}
     for other, name in SUPPLIES.items():
         if abs(other - supply) < 1e-6:
-            table = (small.frequency, amplitude, admittance)
+            table = (running.frequency, amplitude, admittance)
         else:
             y = np.array(fit["supplies"][str(other)][0]) + 1j * np.array(fit["supplies"][str(other)][1])
             at = model.oscillation(resonator, frequency, y).frequency

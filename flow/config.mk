@@ -15,6 +15,9 @@ export SETUP_SLACK_MARGIN = 0.05
 export CORE_UTILIZATION = 20
 export PLACE_DENSITY = 0.6
 
+# Leave the clock unbuffered and upsize the clock gate before CTS
+export PRE_CTS_TCL = $(FALRIN_ROOT)/flow/pre_cts.tcl
+
 # Keep the clock tree within the fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

@@ -19,7 +19,7 @@ ROWS = {
 DIODE_STRIP = 29
 CAP_UNIT = "21.2u"
 CAP_PITCH = 23.9
-DAMPING = ("31.25u", "0.5u")
+DAMPING = ("15.6u", "0.5u")
 LAYER_STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIA_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4", "TopMetal1": "TopVia1"}
 

@@ -18,6 +18,7 @@ from draw import clean, micron  # noqa: E402
 UNITS = {
     "n_mirror": ("nmos", "4u", "1u"),
     "n_short": ("nmos", "2u", "0.13u"),
+    "n_replica": ("nmos", "5u", "0.13u"),
     "n_cascode": ("nmos", "2u", "0.5u"),
     "n_follower": ("nmos", "0.3u", "2u"),
     "n_quarter": ("nmos", "1u", "1u"),
@@ -26,6 +27,7 @@ UNITS = {
     "p_long": ("pmos", "4u", "2u"),
     "p_switch": ("pmos", "4u", "0.2u"),
     "p_cut": ("pmos", "1u", "0.13u"),
+    "p_boost": ("pmos", "4u", "0.13u"),
     "p_arm": ("pmos", "0.5u", "0.13u"),
     "n_clamp": ("nmos", "1u", "0.13u"),
 }
@@ -58,11 +60,13 @@ PMOS_CASCODE = {
 CORE_MIRROR = {
     "X": ("MPX", "p_long", "kr", "kg", "kg"),
     "K": ("MPK", "p_long", "vdd", "kg", "k1"),
+    "B": ("MPB", "p_long", "kb", "kg", "k2"),
     "D": ("dummy", "p_long", "vdd", "vdd", "vdd"),
 }
 CORE_CASCODE = {
     "R": ("MPKR", "p_cascode", "kt", "kc", "kc"),
     "K": ("MPCK", "p_cascode", "k1", "kc", "icore"),
+    "B": ("MPCB", "p_cascode", "k2", "kc", "icore"),
     "D": ("dummy", "p_cascode", "vdd", "vdd", "vdd"),
 }
 
@@ -74,12 +78,12 @@ CORE_CASCODE = {
 NMOS_MIRROR_HALF = ("DAAAA", "NPXRV")
 PMOS_MIRROR_HALF = ("D123", "")
 PMOS_CASCODE_HALF = ("DR123", "")
-CORE_MIRROR_HALF = ("DKXKKXKK", "K")
-CORE_CASCODE_HALF = ("DKKRKKK", "K")
+CORE_MIRROR_HALF = ("DKBXKBKXKBK", "K")
+CORE_CASCODE_HALF = ("DKBKBKRKBK", "K")
 
 NMOS_OTHERS = [
     ("MNC1", "n_short", "a1", "ncas", "nbias"),
-    ("MNR", "n_short", "c1", "ncas", "ncas"),
+    *[("MNR", "n_replica", "c1", "ncas", "ncas")] * 2,
     ("MNCV", "n_short", "w1", "ncas", "vgcore"),
     ("MNCX", "n_short", "kn", "ncas", "kg"),
     *[("MNC2", "n_cascode", "b1", "ncas", "pbias")] * 4,
@@ -89,6 +93,7 @@ NMOS_OTHERS = [
     ("MKN", "n_clamp", "vss", "enb", "icore"),
 ]
 PMOS_START = [
+    *[("MSB", "p_boost", "vdd", "amp_ok", "kb")] * 2,
     ("MSV", "p_switch", "vdd", "enb", "vtop"),
     ("MSC", "p_cut", "vdd", "enb", "cut"),
     ("MSP", "p_arm", "vdd", "en", "start"),
@@ -98,14 +103,14 @@ PMOS_START = [
 # Resistors as (name, PCell, w, l, left end, right end)
 RESISTORS = [
     ("RS", "rppd", "1u", "42.5u", "vss", "s2"),
-    ("RC", "rppd", "0.5u", "52u", "vss", "c1"),
+    ("RC", "rppd", "0.5u", "66.5u", "vss", "c1"),
     ("RP", "rppd", "0.5u", "38u", "p4", "vdd"),
-    ("RV", "rppd", "0.5u", "50u", "vgcore", "vtop"),
-    ("RK", "rhigh", "1u", "6u", "kr", "vdd"),
+    ("RV", "rppd", "0.5u", "44u", "vgcore", "vtop"),
+    ("RK", "rhigh", "1u", "5u", "kr", "vdd"),
     ("RKC", "rppd", "0.5u", "73u", "kt", "vdd"),
 ]
 
-PORTS = ["vdd", "vss", "en", "enb", "nbias", "ncas", "pbias", "vgcore", "icore"]
+PORTS = ["vdd", "vss", "en", "enb", "nbias", "ncas", "pbias", "vgcore", "icore", "amp_ok"]
 
 # Routing grid, um
 PITCH = 0.5
@@ -269,11 +274,11 @@ y += 1.0
 # place the PMOS rows in one well
 print("falrin_ref: core mirror and cascode")
 well_bottom = y + 1.2
-y = band("kmirror_sd", well_bottom + 0.6, ["vdd", "kr", "kg", "k1"]) + 0.6
+y = band("kmirror_sd", well_bottom + 0.6, ["vdd", "kr", "kg", "k1", "kb", "k2"]) + 0.6
 mirror_row(CORE_MIRROR, CORE_MIRROR_HALF, mirror_x(CORE_MIRROR_HALF, LONG_PITCH), y, "kmirror_sd", "kmirror_gate", LONG_PITCH)
 y = band("kmirror_gate", y + row_height(["p_long"]) + 0.75, ["kg", "vdd"]) + 0.6
 tap_strip("ntap1", "vdd", X0, y, TAP_LENGTH)
-y = band("kcascode_sd", y + 1.6, ["vdd", "k1", "kt", "icore", "kc"]) + 0.6
+y = band("kcascode_sd", y + 1.6, ["vdd", "k1", "kt", "icore", "kc", "k2"]) + 0.6
 mirror_row(CORE_CASCODE, CORE_CASCODE_HALF, mirror_x(CORE_CASCODE_HALF), y, "kcascode_sd", "kcascode_gate")
 y = band("kcascode_gate", y + row_height(["p_cascode"]) + 0.75, ["kc", "vdd"]) + 0.45
 
@@ -285,11 +290,11 @@ tap_strip("ntap1", "vdd", X0, y, TAP_LENGTH)
 y = band("pmirror_sd", y + 1.6, ["vdd", "p1", "p2", "p3"]) + 0.6
 mirror_row(PMOS_MIRROR, PMOS_MIRROR_HALF, mirror_x(PMOS_MIRROR_HALF), y, "pmirror_sd", "pmirror_gate")
 y = band("pmirror_gate", y + row_height(["p_mirror"]) + 0.75, ["pbias", "vdd"]) + 0.45
-y = band("pstart_sd", y, ["vdd", "vtop", "cut", "start", "kg"]) + 0.6
+y = band("pstart_sd", y, ["vdd", "kb", "vtop", "cut", "start", "kg"]) + 0.6
 start_row = y
 start_x = plain_x(PMOS_START, gap=1.0)
 plain_row(PMOS_START, start_x, y, "pstart_sd", "pstart_gate", gap=1.0)
-y = band("pstart_gate", y + row_height([d[1] for d in PMOS_START]) + 0.75, ["enb", "en"]) + 0.6
+y = band("pstart_gate", y + row_height([d[1] for d in PMOS_START]) + 0.75, ["amp_ok", "enb", "en"]) + 0.6
 tap_strip("ntap1", "vdd", X0, y, TAP_LENGTH)
 well_top = y + 1.24
 

@@ -21,6 +21,9 @@ module falrin_seq (
     } state_t;
 
     logic       amp_clear_n;
+    logic       gate_request;
+    logic       gate_open;
+    logic       clk_gated;
     logic [1:0] amp_sync;
     logic       run;
     logic [1:0] pd_sync;
@@ -40,8 +43,22 @@ module falrin_seq (
     assign amp_clear_n = amp_ok;
 `endif
 
+    // Stop the sequencer clock while running
+    // Only the pd synchroniser stays on clk_div. A pd that it has seen opens the
+    // gate in the low phase after that edge, so the state machine takes pd on
+    // the same clk_div edge as with a free-running clock.
+    assign gate_request = ~clk_ready | pd_seen;
+
+    // Latch the request while clk_div is low
+    // The latch holds through the high phase, so the AND below cannot glitch.
+    always_latch
+        if (!clk_div)
+            gate_open <= gate_request;
+
+    assign clk_gated = clk_div & gate_open;
+
     // Synchronise amp_ok as the reset release
-    always_ff @(posedge clk_div or negedge amp_clear_n) begin
+    always_ff @(posedge clk_gated or negedge amp_clear_n) begin
         if (!amp_clear_n)
             amp_sync <= 2'b00;
         else
@@ -61,7 +78,7 @@ module falrin_seq (
     assign pd_seen = pd_sync[1];
 
     // Count, open and close
-    always_ff @(posedge clk_div or negedge run) begin
+    always_ff @(posedge clk_gated or negedge run) begin
         if (!run) begin
             state     <= COUNTING;
             count     <= '0;

@@ -18,7 +18,7 @@ def bare():
     return model.Resonator(l_bump=0.0, r_bump=0.0, c_bump=0.0)
 
 
-def load_for(n, resonator, load_c=1.0e-12, compression=None):
+def load_for(n, resonator, load_c=1.0e-12, compression=None, reach=1.0):
     """A load of load_c and the conductance that gives margin n, with an optional drive table."""
     omega = 2 * np.pi * 2.15e9
     total = resonator.c0 + load_c
@@ -27,7 +27,7 @@ def load_for(n, resonator, load_c=1.0e-12, compression=None):
     amplitude = np.array([0.01, 0.1, 0.3, 1.0])
     scale = np.ones(4) if compression is None else np.asarray(compression)
     drive = conductance * scale + 1j * omega * load_c
-    return model.Load(FREQUENCY, y, amplitude, drive)
+    return model.Load(FREQUENCY, y, amplitude, drive, reach=reach)
 
 
 # loop and margin
@@ -79,6 +79,21 @@ def test_compression_slows_the_growth_and_sets_the_amplitude():
 
 
 # thermal start
+
+def test_reach_scales_the_steady_amplitude():
+    resonator = bare()
+    squeeze = [1.0, 0.6, 0.25, 0.1]
+    steady = model.steady_amplitude(resonator, load_for(3.0, resonator, compression=squeeze))
+    boosted = model.steady_amplitude(resonator, load_for(3.0, resonator, compression=squeeze, reach=1.35))
+    assert boosted == pytest.approx(1.35 * steady, rel=1e-3)
+    assert boosted != pytest.approx(steady / 1.35, rel=0.1)
+
+
+@pytest.mark.parametrize("reach", [0.0, -1.0, float("nan")])
+def test_a_reach_that_is_not_positive_fails(reach):
+    with pytest.raises(MeasureError):
+        load_for(3.0, bare(), reach=reach)
+
 
 def test_thermal_amplitude_from_equipartition():
     resonator = model.Resonator()

@@ -46,6 +46,9 @@ module tb_falrin_seq;
     int  ready_rises;
     int  pda_rises;
     int  first_ready_edges;
+    int  gated_edges = 0;
+    int  stray_gated_edges = 0;
+    logic [1:0] pd_history = 2'b00;
 
     falrin_seq dut (
         .clk_div  (clk_div),
@@ -64,6 +67,22 @@ module tb_falrin_seq;
 
     always @(posedge clk_div)
         edges = edges + 1;
+
+    // Keep the pd levels of the last two clk_div edges
+    always @(posedge clk_div)
+        pd_history <= {pd_history[0], pd};
+
+    // Count edges of the sequencer's gated clock
+    // Once clk_ready is high, an edge is only allowed while pd is high or was
+    // high at one of the last two clk_div edges, where the synchroniser holds it.
+    always @(posedge dut.clk_gated) begin
+        gated_edges = gated_edges + 1;
+        if (watching && clk_ready === 1'b1 && pd === 1'b0 && pd_history == 2'b00) begin
+            stray_gated_edges = stray_gated_edges + 1;
+            failures = failures + 1;
+            $display("  FAIL gated clock edge while running at %0t ps", $time);
+        end
+    end
 
     // Force amp_ok low while pd_a is high
     assign #(AmpOkDelay) amp_ok = oscillating & ~pd_a;
@@ -145,6 +164,14 @@ module tb_falrin_seq;
         time_pda_rise = 0;
     endtask
 
+    // Run for a while and check that the gated flops see no clock edge
+    task automatic check_gate_shut(input int periods);
+        int start_edges;
+        start_edges = gated_edges;
+        #(periods * Period);
+        check_count(gated_edges - start_edges, 0, "gated clock edges while running");
+    endtask
+
     // Release pd and start the oscillator with runt clocks before amp_ok
     task automatic release_pd();
         pd = 1'b0;
@@ -191,6 +218,8 @@ module tb_falrin_seq;
         check_count(en_rises, 1, "clk_en rises");
         check(clk_en === 1'b1 && clk_ready === 1'b1 && pd_a === 1'b0, "running outputs");
         first_ready_edges = edge_ready_rise - edge_amp_rise;
+        check_gate_shut(40);
+        check(clk_en === 1'b1 && clk_ready === 1'b1, "running with the gated clock stopped");
 
         $display("case 2: power-down while running");
         clear_records();
@@ -212,6 +241,7 @@ module tb_falrin_seq;
         check_count(edge_ready_rise - edge_amp_rise, first_ready_edges, "clk_div edges from amp_ok to the second clk_ready");
         check_count(en_rises, 1, "clk_en rises");
         check(clk_en === 1'b1 && clk_ready === 1'b1, "running after the second wake");
+        check_gate_shut(20);
 
         $display("case 4: amp_ok dips during the count");
         settle_down();
@@ -291,6 +321,7 @@ module tb_falrin_seq;
         check_count(edge_en_rise - edge_pd_rise, RecountEdges, "clk_div edges from pd to the reopened gate");
         check_count(en_rises, 1, "clk_en rises");
         check(clk_en === 1'b1 && clk_ready === 1'b1, "running after the pulse");
+        check_gate_shut(20);
 
         $display("case 9: 3 ns pd pulse while running");
         clear_records();
@@ -302,6 +333,7 @@ module tb_falrin_seq;
         check_count(pda_rises, 0, "pd_a rises");
         check_count(edge_en_rise - edge_pd_rise, ShortRecountEdges, "clk_div edges from pd to the reopened gate");
         check(clk_en === 1'b1 && clk_ready === 1'b1, "running after the pulse");
+        check_gate_shut(20);
 
         $display("case 10: 10 ns pd pulse during the count");
         settle_down();
@@ -332,6 +364,40 @@ module tb_falrin_seq;
         check(pd_a === 1'b0, "pd_a falls with pd");
         check_count(pda_rises, 1, "pd_a rises");
 
+        $display("case 12: pd just before a clk_div edge while running");
+        settle_down();
+        release_pd();
+        #(40 * Period);
+        clear_records();
+        hold_amp_ok = 1'b1;
+        @(posedge clk_div);
+        #(Period - 20);
+        pd = 1'b1;
+        #(30 * Period);
+        check(time_en_fall != 0 && time_en_fall == time_ready_fall, "clk_en and clk_ready fall together");
+        check_count(edge_en_fall - edge_pd_rise, PdEdges, "clk_div edges from pd to clk_en fall");
+        check_count(edge_pda_rise - edge_en_fall, CloseEdges, "clk_div edges from clk_en fall to pd_a");
+        check(pd_a === 1'b1, "powered down");
+
+        $display("case 13: amp_ok dips while running with clk_div on");
+        settle_down();
+        release_pd();
+        #(40 * Period);
+        clear_records();
+        @(posedge clk_div);
+        #(HalfPeriod / 2);
+        oscillating = 1'b0;
+        #(AmpOkDelay + 1);
+        check(clk_en === 1'b0 && clk_ready === 1'b0, "gate shuts with amp_ok between clk_div edges");
+        #(3 * Period);
+        oscillating = 1'b1;
+        #(40 * Period);
+        check_count(edge_en_rise - edge_amp_rise, WakeEdges, "clk_div edges from the returned amp_ok to clk_en");
+        check_count(en_rises, 1, "clk_en rises");
+        check(clk_en === 1'b1 && clk_ready === 1'b1, "running after the dip");
+        check_gate_shut(20);
+
+        $display("tb_falrin_seq: %0d gated clock edges, %0d while running", gated_edges, stray_gated_edges);
         $display("tb_falrin_seq: %0d checks done", checks);
         $finish;
     end

@@ -58,6 +58,47 @@ unit current needs a regulated supply for the reference, which the budget does n
 through the supply pushing, and `pushing` holds at 56 to 88 ppm/V against 150 (CI of commit bb8686c). The row
 stays open with three attempts, at 0.101 V/V at fast_hot and 0.080 V/V at slow_cold (CI of commit 7899e4b).
 
+## Start-up boost and running current
+
+**The tail current alone cannot carry the margin at the trim bank's top code.** With 0.7 pF and 2.1 Ohm more
+at res, the bank's top code with its switches, n falls to about 0.56 of its value, because the resonator's
+negative resistance scales with 1 / (C0 + CL)^2. Extra current into the core's diode (ideal sources on a copy
+of `core_modes`, extracted core and reference) took the tail to 3.3 to 3.9 mA and n at that load only to 2.25
+(slow_hot) to 2.51 (slow_cold), against 3.3. M1 leaves moderate inversion, and at 1.08 V the tail device runs
+out of headroom (38 mV under its vdss at rest at slow_hot). A wider M1 (960 um with C1's MIM cut to keep C1)
+and a smaller divider read a lower n at every current. A larger C1 (a 25 um unit) or one C2 unit less gained 3
+to 7 %, but swing the source more, and the cascode at slow_hot has none of that to spare. The boost is sized
+for start-up instead, about 50 % more tail current, which keeps the tail device 30 mV over its vdss at rest at
+slow_hot and 22 mV at slow_cold (`core_modes`). The margins at the bank's load are printed by `core_modes` and listed with the bank
+in `signoff/pending`.
+
+**The boost made the 20 GHz loop of C0, bumps and core negative at fast_hot.** With the tail at its boosted
+current `core_modes` rang at 67.8 mV and the loop read -0.016 Ohm at fast_hot. Added series resistance moves
+that figure one for one, so the four damping resistors were halved in width, 0.2 Ohm in all. The loop then
+reads 0.070 Ohm at fast_hot, and n rose slightly, 3.66 to 3.71 at slow_hot.
+
+**The core cascode left saturation at slow_hot.** After the running current fell to 1.7 mA and the replica
+grew, `push` at slow_hot read -6.9 mV at 1.08 V. A steady run from push's settled start put the cascode at
+-7.7 mV at the source's trough with the tail device at 55 mV, while at slow_cold the tail device had 22 mV and
+the cascode 141 mV. The cascode bias is a unit current times a resistor, and that drop rises with
+temperature more than the cascode's Vgs falls, so moving ncas only trades slow_hot against slow_cold, at about
+7 mV each at best. vgcore's drop resistor was cut from 50 to 44 um instead, which raises the running source
+about 30 mV at slow_hot. At 45 um the steady runs read 18.4 mV (cascode, slow_hot), 23.4 mV (tail device,
+slow_cold) and 75.7 mV (M1, fast_hot).
+
+**The replica that sets ncas had a 3-sigma offset near four times the cascode's margin.** One 2 um by 0.13 um
+device has a threshold sigma of 3.9 mV / sqrt(0.26) = 7.7 mV from the kit's mismatch parameters. The replica
+is now two 5 um fingers (10 um by 0.13 um, 3.4 mV), drawn like the cascode's fingers, and its resistor was
+lengthened for the lower current density. The ncas error also takes the unit current's mirror mismatch
+(8 um by 1 um PMOS pair, 0.78 mV each at gm/ID 10, 1.1 % on the 350 mV drop, 3.9 mV), the rppd ratio of the
+drop and reference resistors (1.5 % / sqrt(W L) each, 1.2 mV) and the cascode itself (0.5 mV). Together
+sigma is 5.3 mV, so 3 sigma is 16 mV. The least saturation margin must therefore stay above 16 mV, and
+`core_saturation` is the run that shows it.
+
+**The running current was set through the degeneration of the core's bias diode.** Cutting XMPK's width
+would have left its fingers unlike the diode's. XRK went from 6 to 5 um instead, which cut icore 11.4 % at typ
+and 13.2 % at slow_cold (DC operating points of the reference, schematic), for a 1.6 mA tail at typ.
+
 ## Benches
 
 **ngspice measures could not see .param values.** In a control section `'vdd/2'` evaluates only when a vector
@@ -93,6 +134,15 @@ amplitude, and start every later trial and the measuring run with the source at 
 `.ic`. The gate then holds within 3 mV of its rest level, and the windows start at 250 ns (push) and 200 ns
 (spur). Anchoring the line on the last two trials failed once: two trials of different supplies fell 3 uV
 apart, and the slope put the source at 33.7 V. The slope now comes from the wide bracket of the first supply.
+
+**`alterparam` left the bank's capacitor in every case of `core_modes`.** Cases set with `alterparam` to
+values such as 0.7p and 1e-18, on a parameter that had the capacitor's own name, all read the loaded margin.
+The deck now sets integer flags that choose the value inside the element line. Both the name and the value's
+form changed at once, so which of the two was at fault was not isolated.
+
+**`setplot noise1` found no plot after a `reset`.** The plots are numbered on from the analyses before the
+reset. The model's core deck now takes the plot before the current one, which is the spectrum of the last
+noise analysis.
 
 ## Reference and power-down
 
@@ -291,6 +341,14 @@ mux passed clk_en straight from the sequencer's output cell, which is weak at ss
 charge with dmx as sel rose. clk_en now reaches the mux through an inverter pair on vddf, and the mux's
 input switch is 2 um.
 
+**The filtered rails could not carry the macro's running current under its budget.** With the rails settled and
+the wire loads estimated, everything but the core drew 1.52 mA at typ against the 1.3 mA of the budget, and
+the whole macro about 3.30 mA. The clock at clk_int alone drove about 100 fF of gate input and route (250 uA
+in its last buffer, a metered copy of the buffer and gate on ideal rails at typ). The prescaler's devices were
+halved, the clock AND and output driver cut to three quarters, and the clk_int driver and the inverted-clock
+inverter cut to match, which took vddf from 970 to 829 uA in that copy. The core's running current went from
+1.7 to 1.6 mA at typ, with the boost raised to about 50 % so that start-up keeps its margin.
+
 ## Sequencer and co-simulation
 
 **sim_args without the .vvp extension ran the logic with no ports.** ngspice only warns, so every cosim bench
@@ -327,6 +385,24 @@ amplitude within a few mV, where a reading after 250 ns of settling had been off
 inside a model's arguments, so the image path was wrong and ngspice only warned. The spur bench writes the
 project's includes out, and fails on that warning.
 
+**The running current left out the sequencer, and read the filtered rails before they settled.** d_cosim
+draws no supply current, and the 150 to 200 ns window caught vddm and vddf still falling after clk_ready, with a
+time constant of about 80 ns: the old deck read 3.095 mA there on the same tree. `current` now runs the
+synthesised sequencer as kit cells (26.9 uA of its own at typ with the clock gate) and reads two windows,
+250 to 350 and 350 to 450 ns, that must agree within 1 %. The kit cells cost about 3.6 times the CPU of the
+co-simulated deck for each simulated ns.
+
+**A clock gate failed setup by 0.297 ns at slow after the flow's clock tree.** The tree put two buffers before
+the gate's AND and two after it, then delayed the pd synchroniser's flops to match, so clk_en settled 1.18 ns
+after clk_div against the 0.88 ns that the full-rate gate's capture allows. The block holds 15 flops, so the
+flow now leaves clk_div without a tree and upsizes the gate's AND before CTS (`flow/pre_cts.tcl`). Without the
+larger AND it still missed by 0.084 ns, because an and2_1 drove the 13 gated flops with a 0.35 ns slew at slow.
+
+**The first switch of the sequencer's model in `macro.inc` kept the co-simulation.** An `.if` on a parameter
+that the deck set again after the include read the first value in the composed deck, so the run stopped on an
+unknown subcircuit. `current.sp` now defines the sequencer's subcircuit over the kit cells itself, and
+`macro.inc` is unchanged for the other benches.
+
 ## Model
 
 **The small-signal load overstated the pushing several times.** The model first took the capacitance at res
@@ -348,3 +424,9 @@ line and the header's supply holds.
 **A failed measure must not read as a figure.** Each command bench prints "Error:" and exits non-zero when a
 measure fails, and the model prints a wake-up at its horizon, far past the limit, when the core cannot start
 (n at or below 1) or amp_ok never rises, so a starved core fails its row.
+
+**One load cannot describe both the start-up and the running core.** The start-up boost raises n about 14 %
+until amp_ok rises (3.96 against 3.48 at typ, `model`). The model now reads two AC loads: the start with the
+boost on, which sets the growth and so the wake-up, and the running core with amp_ok held high, which sets the
+steady amplitude, the phase noise and the model's pushing. The drive deck holds the boost off, and the
+start-up load reads its compression at amplitudes scaled by the boost's current ratio.
