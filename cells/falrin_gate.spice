@@ -11,17 +11,18 @@ XMPCK ckb clk_int vddf vddf sg13_lv_pmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*
 * divide-by-4 Johnson counter on rising edges
 * Each bit is a true single-phase clocked flop, because the static master-slave flops took more
 * than one period around the loop at ss and -20 C below 1.05 V on vddf and divided by 5. The
-* counter has no reset, since each of its four states is part of its cycle. Its devices are at half the
-* first cut's widths, because the clock load on clk_int cost more current than the counter needs for speed.
+* counter has no reset, since each of its four states is part of its cycle. Its input stages are at
+* half the first cut's widths for current. Halving the other stages too left the select flag late at
+* slow_cold, and the gate stayed open through a power-down.
 XMNFA1 fa1 q2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad={0.5u*0.34u} as={0.5u*0.34u} pd={2*0.5u+0.68u} ps={2*0.5u+0.68u} $ first stage, follows q2b while clk_int is low
 XMPFA1 fax q2b vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ first stage, follows q2b while clk_int is low
 XMPFA2 fa1 clk_int fax vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ first stage, follows q2b while clk_int is low
-XMPFA3 fa2 clk_int vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ second stage, precharged while clk_int is low
-XMNFA2 fa2 fa1 fay vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ second stage, evaluates on the rising edge
-XMNFA3 fay clk_int vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ second stage, evaluates on the rising edge
-XMPFA4 q1b fa2 vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
-XMNFA4 q1b clk_int faz vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ output stage, holds while clk_int is low
-XMNFA5 faz fa2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ output stage, holds while clk_int is low
+XMPFA3 fa2 clk_int vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, precharged while clk_int is low
+XMNFA2 fa2 fa1 fay vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, evaluates on the rising edge
+XMNFA3 fay clk_int vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, evaluates on the rising edge
+XMPFA4 q1b fa2 vddf vddf sg13_lv_pmos w=4u l=0.13u ng=1 ad={4u*0.34u} as={4u*0.34u} pd={2*4u+0.68u} ps={2*4u+0.68u} $ output stage, holds while clk_int is low
+XMNFA4 q1b clk_int faz vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
+XMNFA5 faz fa2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
 XMNQ1 q1 q1b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad={1.5u*0.34u} as={1.5u*0.34u} pd={2*1.5u+0.68u} ps={2*1.5u+0.68u} $ true output into the second bit and clk_div
 XMPQ1 q1 q1b vddf vddf sg13_lv_pmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ true output into the second bit and clk_div
 XMNK1 q1b q1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*0.3u+0.68u} ps={2*0.3u+0.68u} $ weak keeper, holds q1b if the clock stops
@@ -29,12 +30,12 @@ XMPK1 q1b q1 vddf vddf sg13_lv_pmos w=0.3u l=0.5u ng=1 ad={0.3u*0.34u} as={0.3u*
 XMNFB1 fb1 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad={0.5u*0.34u} as={0.5u*0.34u} pd={2*0.5u+0.68u} ps={2*0.5u+0.68u} $ first stage, follows q1 while clk_int is low
 XMPFB1 fbx q1 vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ first stage, follows q1 while clk_int is low
 XMPFB2 fb1 clk_int fbx vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ first stage, follows q1 while clk_int is low
-XMPFB3 fb2 clk_int vddf vddf sg13_lv_pmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ second stage, precharged while clk_int is low
-XMNFB2 fb2 fb1 fby vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ second stage, evaluates on the rising edge
-XMNFB3 fby clk_int vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ second stage, evaluates on the rising edge
-XMPFB4 q2b fb2 vddf vddf sg13_lv_pmos w=1.5u l=0.13u ng=1 ad={1.5u*0.34u} as={1.5u*0.34u} pd={2*1.5u+0.68u} ps={2*1.5u+0.68u} $ output stage, holds while clk_int is low
-XMNFB4 q2b clk_int fbz vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ output stage, holds while clk_int is low
-XMNFB5 fbz fb2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad={1u*0.34u} as={1u*0.34u} pd={2*1u+0.68u} ps={2*1u+0.68u} $ output stage, holds while clk_int is low
+XMPFB3 fb2 clk_int vddf vddf sg13_lv_pmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, precharged while clk_int is low
+XMNFB2 fb2 fb1 fby vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, evaluates on the rising edge
+XMNFB3 fby clk_int vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ second stage, evaluates on the rising edge
+XMPFB4 q2b fb2 vddf vddf sg13_lv_pmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ output stage, holds while clk_int is low
+XMNFB4 q2b clk_int fbz vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
+XMNFB5 fbz fb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad={2u*0.34u} as={2u*0.34u} pd={2*2u+0.68u} ps={2*2u+0.68u} $ output stage, holds while clk_int is low
 XMNQ2 q2 q2b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*0.6u+0.68u} ps={2*0.6u+0.68u} $ keeper inverter only
 XMPQ2 q2 q2b vddf vddf sg13_lv_pmos w=1.2u l=0.13u ng=1 ad={1.2u*0.34u} as={1.2u*0.34u} pd={2*1.2u+0.68u} ps={2*1.2u+0.68u} $ keeper inverter only
 XMNK2 q2b q2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*0.3u+0.68u} ps={2*0.3u+0.68u} $ weak keeper, holds q2b if the clock stops

@@ -16,7 +16,7 @@ XMPC2 nbias pcas p2 vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd=
 XMP3 p3 pbias vdd vdd sg13_lv_pmos w=8u l=1u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ unit source
 XMPC3 ncas pcas p3 vdd sg13_lv_pmos w=8u l=0.5u ad={8u*0.29u} as={8u*0.29u} pd={8u+0.58u} ps={8u+0.58u} $ cascode
 XMNR ncas ncas c1 vss sg13_lv_nmos w=10u l=0.13u ng=2 ad={10u*0.19u} as={10u*0.21u} pd={10u+2*0.38u} ps={10u+2*0.38u} $ two 5 um fingers as in the core cascode, sigma of Vt 3.4 mV against 7.7 mV for one 2 um device
-XRC c1 vss vss rppd w=0.5u l=66.5u $ 34 kOhm, makes up most of the replica's 100 mV lower Vgs, which leaves the core cascode and tail about 20 mV each at slow_hot and slow_cold
+XRC c1 vss vss rppd w=0.5u l=65.5u $ 33.4 kOhm, makes up most of the replica's 100 mV lower Vgs, which leaves the core cascode and tail about 20 mV each at slow_hot and slow_cold
 
 * bias the PMOS cascodes
 XRP vdd p4 vss rppd w=0.5u l=38u $ 20 kOhm, 0.22 V across each PMOS mirror device
@@ -48,7 +48,7 @@ XMSR start nbias vss vss sg13_lv_nmos w=1u l=1u ad={1u*0.29u} as={1u*0.29u} pd={
 * temperature coefficient and wide spread), which offsets most of the unit current's fall there.
 * The output's cascode has a bias of its own, a unit-current drop below vdd, because pcas would push
 * the output, with its larger overdrive, out of saturation at 1.08 V.
-XRK vdd kr vss rhigh w=1u l=5u $ about 6.7 kOhm, sets the 1.6 mA tail at typ
+XRK vdd kr vss rhigh w=1u l=4.8u $ about 6.4 kOhm, sets the 1.55 mA tail at typ
 XMPX kg kg kr vdd sg13_lv_pmos w=16u l=2u ng=4 ad={16u*0.19u} as={16u*0.21u} pd={16u+4*0.38u} ps={16u+4*0.38u} $ unit diode
 XMNCX kg ncas kn vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ unit cascode
 XMNX kn nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit sink

@@ -103,10 +103,10 @@ PMOS_START = [
 # Resistors as (name, PCell, w, l, left end, right end)
 RESISTORS = [
     ("RS", "rppd", "1u", "42.5u", "vss", "s2"),
-    ("RC", "rppd", "0.5u", "66.5u", "vss", "c1"),
+    ("RC", "rppd", "0.5u", "65.5u", "vss", "c1"),
     ("RP", "rppd", "0.5u", "38u", "p4", "vdd"),
     ("RV", "rppd", "0.5u", "44u", "vgcore", "vtop"),
-    ("RK", "rhigh", "1u", "5u", "kr", "vdd"),
+    ("RK", "rhigh", "1u", "4.8u", "kr", "vdd"),
     ("RKC", "rppd", "0.5u", "73u", "kt", "vdd"),
 ]
 

@@ -18,23 +18,23 @@ SystemVerilog sequencer opens the output only after the amplitude detector has s
 
 | Block | File | Contents |
 |---|---|---|
-| falrin_core | `cells/falrin_core.spice` | NMOS Colpitts device, MIM feedback divider, cascoded 1.8 mA tail mirrored from its own diode |
-| falrin_ref | `cells/falrin_ref.spice` | beta multiplier with start-up, bias lines nbias, ncas, pbias, vgcore, and the core's current icore |
+| falrin_core | `cells/falrin_core.spice` | NMOS Colpitts device, MIM feedback divider, cascoded tail mirrored from its own diode, 1.55 mA running at typ |
+| falrin_ref | `cells/falrin_ref.spice` | beta multiplier with start-up, bias lines nbias, ncas, pbias, vgcore, and the core's current icore with a start-up boost of about 50 % that amp_ok removes |
 | falrin_det | `cells/falrin_det.spice` | follower peak detector, replica threshold, five-transistor comparator, enable delay |
 | falrin_buf | `cells/falrin_buf.spice` | AC-coupled current-limited first stage on vddm with its own bias, replica-biased inverters on vddf |
 | falrin_gate | `cells/falrin_gate.spice` | full-rate retimer, glitch-free AND, output driver, divide-by-4 prescaler |
-| falrin_pd | `cells/falrin_pd.spice` | enable drivers, bias clamps, header and two RC sections of the filtered rails |
+| falrin_pd | `cells/falrin_pd.spice` | enable drivers, bias clamps, header and two RC sections of the filtered rails on thick-oxide capacitors |
 | falrin_decap | `cells/falrin_decap.spice` | damped decoupling on vdd |
 | falrin_analog | `cells/falrin_analog.spice` | analog top that joins the blocks |
-| falrin_seq | `rtl/falrin_seq.sv` | wake-up sequencer, run with the transistors through d_cosim |
+| falrin_seq | `rtl/falrin_seq.sv` | wake-up sequencer, whose clock stops once clk_ready is high except for the pd synchroniser; run with the transistors through d_cosim, and as its synthesised kit cells where supply current is read |
 
 The core, the reference and the detector are drawn (`layout/`). The kit's KLayout PCells draw each device and
 one gdstk script a block places and wires them.
 
 | Block | Size | Picture |
 |---|---|---|
-| falrin_core | 82.0 x 86.7 um | `doc/layout_falrin_core.png` |
-| falrin_ref | 88.9 x 92.7 um | `doc/layout_falrin_ref.png` |
+| falrin_core | 82.1 x 86.7 um | `doc/layout_falrin_core.png` |
+| falrin_ref | 90.4 x 99.7 um | `doc/layout_falrin_ref.png` |
 | falrin_det | 112.9 x 53.3 um | `doc/layout_falrin_det.png` |
 
 ## Ports

@@ -84,7 +84,10 @@ the cascode 141 mV. The cascode bias is a unit current times a resistor, and tha
 temperature more than the cascode's Vgs falls, so moving ncas only trades slow_hot against slow_cold, at about
 7 mV each at best. vgcore's drop resistor was cut from 50 to 44 um instead, which raises the running source
 about 30 mV at slow_hot. At 45 um the steady runs read 18.4 mV (cascode, slow_hot), 23.4 mV (tail device,
-slow_cold) and 75.7 mV (M1, fast_hot).
+slow_cold) and 75.7 mV (M1, fast_hot). Each cut of the running current then took the cascode's margin at
+slow_hot down again, through a smaller swing and a lower running source, so the replica's resistor was
+shortened with it, to 65.5 um at 1.55 mA, where push read 17.2 mV at slow_hot and 25.0 mV at slow_cold one
+step before (66 um, signoff sim, outside CI).
 
 **The replica that sets ncas had a 3-sigma offset near four times the cascode's margin.** One 2 um by 0.13 um
 device has a threshold sigma of 3.9 mV / sqrt(0.26) = 7.7 mV from the kit's mismatch parameters. The replica
@@ -96,8 +99,8 @@ sigma is 5.3 mV, so 3 sigma is 16 mV. The least saturation margin must therefore
 `core_saturation` is the run that shows it.
 
 **The running current was set through the degeneration of the core's bias diode.** Cutting XMPK's width
-would have left its fingers unlike the diode's. XRK went from 6 to 5 um instead, which cut icore 11.4 % at typ
-and 13.2 % at slow_cold (DC operating points of the reference, schematic), for a 1.6 mA tail at typ.
+would have left its fingers unlike the diode's. XRK went from 6 to 4.8 um instead, for a 1.55 mA tail at typ; at 5 um it
+had cut icore 11.4 % at typ and 13.2 % at slow_cold (DC operating points of the reference, schematic).
 
 ## Benches
 
@@ -344,10 +347,24 @@ input switch is 2 um.
 **The filtered rails could not carry the macro's running current under its budget.** With the rails settled and
 the wire loads estimated, everything but the core drew 1.52 mA at typ against the 1.3 mA of the budget, and
 the whole macro about 3.30 mA. The clock at clk_int alone drove about 100 fF of gate input and route (250 uA
-in its last buffer, a metered copy of the buffer and gate on ideal rails at typ). The prescaler's devices were
+in its last buffer, a metered copy of the buffer and gate on ideal rails at typ). The prescaler's input stages were
 halved, the clock AND and output driver cut to three quarters, and the clk_int driver and the inverted-clock
-inverter cut to match, which took vddf from 970 to 829 uA in that copy. The core's running current went from
-1.7 to 1.6 mA at typ, with the boost raised to about 50 % so that start-up keeps its margin.
+inverter cut to match, which took vddf from 970 to 884 uA in that copy. The core's running current went from
+1.7 to 1.55 mA at typ, with the boost raised to about 50 % so that start-up keeps its margin.
+
+**Halving the whole prescaler kept the gate open through a power-down at slow_cold.** With every device of the
+counter at half width, its outputs reached the select decode late, and once the amplitude had grown the
+select register stopped capturing it (after about 74 ns of `powerdown` at slow_cold). The mux then never took
+clk_en's fall, clk_out ran on until pd_a cut the bias, and the last pulse was 38.1 % of a period against
+40 %. The evaluating and output stages are back at their first widths, which restored the select flag on a
+copy of the deck; the inverted-clock inverter at three quarters was not the cause.
+
+**The trimmed clock path and the smaller core amplitude used up the spur's margin.** `spur` at slow_cold read
+-43.6 dBc with the wire loads on the earlier gate and core (a copy of the signoff deck) and -41.1 dBc once the
+drivers and the whole prescaler were trimmed and the core ran at 1.6 mA (signoff sim, outside CI), against
+-40 dBc. That is the whole
+1.3 ps of edge movement that the budget allows, so a further cut in the clock path's drive must come with
+more filtering of vddf.
 
 ## Sequencer and co-simulation
 
