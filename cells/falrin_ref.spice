@@ -48,7 +48,7 @@ XMSR start nbias vss vss sg13_lv_nmos w=1u l=1u ad={1u*0.29u} as={1u*0.29u} pd={
 * temperature coefficient and wide spread), which offsets most of the unit current's fall there.
 * The output's cascode has a bias of its own, a unit-current drop below vdd, because pcas would push
 * the output, with its larger overdrive, out of saturation at 1.08 V.
-XRK vdd kr vss rhigh w=1u l=4.8u $ about 6.4 kOhm, sets the 1.55 mA tail at typ
+XRK vdd kr vss rhigh w=1u l=4.8u $ about 6.4 kOhm, sets the 1.6 mA tail at typ
 XMPX kg kg kr vdd sg13_lv_pmos w=16u l=2u ng=4 ad={16u*0.19u} as={16u*0.21u} pd={16u+4*0.38u} ps={16u+4*0.38u} $ unit diode
 XMNCX kg ncas kn vss sg13_lv_nmos w=2u l=0.13u ad={2u*0.29u} as={2u*0.29u} pd={2u+0.58u} ps={2u+0.58u} $ unit cascode
 XMNX kn nbias vss vss sg13_lv_nmos w=4u l=1u ad={4u*0.29u} as={4u*0.29u} pd={4u+0.58u} ps={4u+0.58u} $ unit sink

@@ -25,7 +25,7 @@ The analog top (`falrin_analog`) and the sequencer (`falrin_seq`) are joined by 
 
 ## Run
 
-Every figure on this page comes from the sign-off run in `build/signoff/falrin` (signoff 1.6c, verdict OPEN), unless its caption names another run. The page was generated at commit 46f44f4, tree clean. The run's report.json records no date or commit, so the run must be taken to be of the commit above only if it was made from it.
+Every figure on this page comes from the sign-off run in `build/signoff/falrin` (signoff 1.6c, verdict OPEN), unless its caption names another run. The page was generated at commit 9081f31, tree clean. The run's report.json records no date or commit, so the run must be taken to be of the commit above only if it was made from it.
 
 ## Results
 
@@ -34,56 +34,56 @@ Each row is held at the corners in its own columns. A corner marked n/a is one a
 | Row | Limit | typ | slow_hot | slow_cold | fast_hot | Mismatch, worst | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | Clock delivered in the resonator's inductive band, typical (`function_typ`, wake) | 2115.8 to 2173.1 MHz | 2150.8 | n/a | n/a | n/a | n/a | schematic | met |
-| Clock delivered in the resonator's inductive band (`function`, wake) | 2115.8 to 2173.1 MHz | 2150.8 | 2149.8 | 2149.9 | 2151.7 | n/a | schematic | met |
-| Wake-up from a 10 mV resonator amplitude to clk_ready, transistors (`wake_10mv`, wake) | at most 400 ns | 217.9 | 259.8 | 219.7 | 216.3 | n/a | schematic | met |
-| Wake-up from a 10 mV resonator amplitude to clk_ready, mismatch (`wake_10mv_mismatch`, wake) | at most 400 ns | n/a | n/a | n/a | n/a | 255.7 (sample 4) | schematic | met |
-| Wake-up from power-down release to clk_ready, model (`wake_model`, model) | at most 5 us | 1.110 | 1.326 | 1.385 | 0.8848 | n/a | model | met |
-| Wake-up from power-down release to clk_ready, model (stretch) (`wake_model_stretch`, model) | at most 3 us | 1.110 | 1.326 | 1.385 | 0.8848 | n/a | model | met, stretch |
-| Model against transistors on the 10 mV-start wake-up (`model_agreement`, agreement) | at most 20 % | 2.270 | 1.660 | 1.750 | 4.370 | n/a | model | met |
-| Duty cycle into 50 fF (`duty`, wake) | 45 to 55 % | 50.15 | 49.41 | 50.89 | 51.25 | n/a | schematic | met |
-| Duty cycle into 50 fF, mismatch (`duty_mismatch`, wake) | 45 to 55 % | n/a | n/a | n/a | n/a | 53.63 (sample 6) | schematic | met |
-| Narrowest output pulse at wake-up (`pulse_wake`, wake) | at least 40 % of period | 49.12 | 48.22 | 45.51 | 48.25 | n/a | schematic | met |
-| Narrowest output pulse at wake-up, mismatch (`pulse_wake_mismatch`, wake) | at least 40 % of period | n/a | n/a | n/a | n/a | 45.48 (sample 6) | schematic | met |
-| Narrowest output pulse at power-down (`pulse_powerdown`, powerdown) | at least 40 % of period | 48.98 | 48.37 | 45.94 | 48.94 | n/a | schematic | met |
-| Supply pushing over 1.08 to 1.32 V, untrimmed (`pushing`, push) | at most 150 ppm/V | 66.55 | 76.16 | 55.93 | 87.33 | n/a | schematic | met |
-| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, buffer from schematic (`spur`, spur) | at most -40 dBc | -52.75 | -49.01 | -45.80 | -56.40 | n/a | schematic | met |
-| Supply current running (`current_running`, current) | at most 3.2 mA | 3.183 | n/a | n/a | n/a | n/a | schematic | met |
-| Power-down current at fast and 85 C (`current_powerdown`, pd_current) | at most 2 uA | n/a | n/a | n/a | 1.584 | n/a | schematic | met |
-| Reference start-up after power-down release or supply ramp (`ref_startup`, ref_startup) | at most 2000 ns | 47.71 | 71.57 | 69.06 | 37.91 | n/a | schematic | met |
-| Reference loop gain, largest over frequency (`ref_stability`, ref_loop) | at most -3 dB | -7.878 | -8.206 | -8.177 | -7.323 | n/a | schematic | met |
+| Clock delivered in the resonator's inductive band (`function`, wake) | 2115.8 to 2173.1 MHz | 2150.8 | 2149.9 | 2149.6 | 2151.8 | n/a | schematic | met |
+| Wake-up from a 10 mV resonator amplitude to clk_ready, transistors (`wake_10mv`, wake) | at most 400 ns | 185.8 | 210.4 | 187.8 | 186.0 | n/a | schematic | met |
+| Wake-up from a 10 mV resonator amplitude to clk_ready, mismatch (`wake_10mv_mismatch`, wake) | at most 400 ns | n/a | n/a | n/a | n/a | 202.1 (sample 4) | schematic | met |
+| Wake-up from power-down release to clk_ready, model (`wake_model`, model) | at most 5 us | 1.006 | 1.171 | 1.272 | 0.8011 | n/a | model | met |
+| Wake-up from power-down release to clk_ready, model (stretch) (`wake_model_stretch`, model) | at most 3 us | 1.006 | 1.171 | 1.272 | 0.8011 | n/a | model | met, stretch |
+| Model against transistors on the 10 mV-start wake-up (`model_agreement`, agreement) | at most 20 % | 1.360 | 0.87 | 1.030 | 3.920 | n/a | model | met |
+| Duty cycle into 50 fF (`duty`, wake) | 45 to 55 % | 49.68 | 48.01 | 50.81 | 51.30 | n/a | schematic | met |
+| Duty cycle into 50 fF, mismatch (`duty_mismatch`, wake) | 45 to 55 % | n/a | n/a | n/a | n/a | 48.26 (sample 4) | schematic | met |
+| Narrowest output pulse at wake-up (`pulse_wake`, wake) | at least 40 % of period | 48.95 | 44.10 | 44.08 | 48.20 | n/a | schematic | met |
+| Narrowest output pulse at wake-up, mismatch (`pulse_wake_mismatch`, wake) | at least 40 % of period | n/a | n/a | n/a | n/a | 47.38 (sample 4) | schematic | met |
+| Narrowest output pulse at power-down (`pulse_powerdown`, powerdown) | at least 40 % of period | 48.56 | 45.57 | 46.24 | 48.95 | n/a | schematic | met |
+| Supply pushing over 1.08 to 1.32 V, untrimmed (`pushing`, push) | at most 150 ppm/V | 64.47 | 72.48 | 55.22 | 82.06 | n/a | schematic | met |
+| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, buffer from schematic (`spur`, spur) | at most -40 dBc | -50.71 | -44.61 | -40.05 | -55.53 | n/a | schematic | met |
+| Supply current running (`current_running`, current) | at most 3.2 mA | 3.030 | n/a | n/a | n/a | n/a | schematic | met |
+| Power-down current at fast and 85 C (`current_powerdown`, pd_current) | at most 2 uA | n/a | n/a | n/a | 1.451 | n/a | schematic | met |
+| Reference start-up after power-down release or supply ramp (`ref_startup`, ref_startup) | at most 2000 ns | 52.04 | 77.38 | 75.87 | 39.34 | n/a | schematic | met |
+| Reference loop gain, largest over frequency (`ref_stability`, ref_loop) | at most -3 dB | -7.757 | -8.072 | -8.033 | -7.243 | n/a | schematic | met |
 | Squaring buffer bias loop phase margin (`buffer_stability`, buf_loop) | at least 45 deg | 95.62 | 96.48 | 95.07 | 96.91 | n/a | schematic | met |
-| Core amplitude with the motional branch removed (`core_modes`, core_modes) | at most 5 mV | 0.0008529 | 0.0004478 | 0.0005621 | 0.01108 | n/a | schematic | met |
-| Phase noise at 1 MHz, estimate from .noise and Leeson's relation (`phase_noise`, model) | at most -125 dBc/Hz | -149.4 | -149.5 | -149.2 | -147.9 | n/a | model | met, stretch |
+| Core amplitude with the motional branch removed (`core_modes`, core_modes) | at most 5 mV | 0.0004434 | 0.00021 | 0.0003496 | 0.001028 | n/a | schematic | met |
+| Phase noise at 1 MHz, estimate from .noise and Leeson's relation (`phase_noise`, model) | at most -125 dBc/Hz | -148.3 | -148.4 | -147.9 | -146.9 | n/a | model | met, stretch |
 | Sequencer self-checking bench failures (`logic_bench`, logic) | at most 0 count | 0 | n/a | n/a | n/a | n/a | configured | met |
 | Sequencer outputs unknown after reset, Icarus (`logic_reset`, logic) | at most 0 count | 0 | n/a | n/a | n/a | n/a | configured | met |
-| Sequencer setup slack, slow and fast with 5% derate (`flow_setup`, flow) | at least 0 ns | 0.12 | n/a | n/a | n/a | n/a | configured | met |
-| Sequencer hold slack, slow and fast with 5% derate (`flow_hold`, flow) | at least 0 ns | 0.07 | n/a | n/a | n/a | n/a | configured | met |
+| Sequencer setup slack, slow and fast with 5% derate (`flow_setup`, flow) | at least 0 ns | 0.052 | n/a | n/a | n/a | n/a | configured | met |
+| Sequencer hold slack, slow and fast with 5% derate (`flow_hold`, flow) | at least 0 ns | 0.053 | n/a | n/a | n/a | n/a | configured | met |
 | Sequencer routing violations (`flow_routing`, flow) | at most 0 count | 0 | n/a | n/a | n/a | n/a | configured | met |
 | Passive resonator frequency after the trapezoidal correction, against its analytic value, at 1.08, 1.2 and 1.32 V (`resonator_frequency`, resonator_check) | at most 2 ppm | 0.242 | 0.242 | 0.242 | 0.242 | n/a | schematic | met |
 | Passive resonator Q against 1000 (`resonator_q`, resonator_check) | at most 2 % | 1.943 | 1.943 | 1.943 | 1.943 | n/a | schematic | met |
 | Kicked start amplitude against the stated start (`resonator_kick`, resonator_check) | at most 2 % | 0.123 | 0.123 | 0.123 | 0.123 | n/a | schematic | met |
-| Start-up margin n from the AC negative resistance at res with all loads (`core_margin`, core_modes) | at least 3.3 | 3.525 | 3.325 | 3.401 | 3.736 | n/a | schematic | met |
-| Least resistance of the C0, bump and core loop where its reactance crosses zero, 1 to 50 GHz (`core_loop_resistance`, core_modes) | at least 0 Ohm | 0.06956 | 0.1351 | 0.08707 | 0.0342 | n/a | schematic | met |
-| Least saturation margin of M1 and both tail devices over a cycle, 1.08 to 1.32 V (`core_saturation`, push) | at least 0 mV | 46.31 | 6.086 | 24.74 | 57.00 | n/a | schematic | met |
-| Steady amplitude at res against vdd (`core_amplitude_slope`, push) | at most 0.05 V/V | 0.08827 | 0.1092 | 0.08304 | 0.108 | n/a | schematic | missed, pending |
-| Amplitude drift over the pushing bench's measuring window (`push_settling`, push) | at most 0.1 % per 100 ns | 0.051 | 0.038 | 0.0336 | 0.0144 | n/a | schematic | met |
-| Peak impedance at the vdd pin with the 0.2 Ohm and 0.5 nH feed, 0.1 to 20 GHz; without the damped decoupling it peaks near 1.4 kOhm (`rail_impedance`, rail_ac) | at most 10 Ohm | 3.706 | 3.587 | 3.581 | 3.948 | n/a | schematic | met |
-| Buffer duty at clk_int for 0.15 and 0.3 V at res, driven through the coupling MIM, the worse of the two (`first_stage_duty`, first_stage) | 45 to 55 % | 49.42 | 47.35 | 48.27 | 50.83 | n/a | schematic | met |
+| Start-up margin n from the AC negative resistance at res with all loads (`core_margin`, core_modes) | at least 3.3 | 3.977 | 3.808 | 3.840 | 4.153 | n/a | schematic | met |
+| Least resistance of the C0, bump and core loop where its reactance crosses zero, 1 to 50 GHz (`core_loop_resistance`, core_modes) | at least 0 Ohm | 0.1023 | 0.1814 | 0.1206 | 0.06333 | n/a | schematic | met |
+| Least saturation margin of M1 and both tail devices over a cycle, 1.08 to 1.32 V (`core_saturation`, push) | at least 0 mV | 47.41 | 19.25 | 23.24 | 75.54 | n/a | schematic | met |
+| Steady amplitude at res against vdd (`core_amplitude_slope`, push) | at most 0.05 V/V | 0.07326 | 0.0843 | 0.06719 | 0.08906 | n/a | schematic | missed, pending |
+| Amplitude drift over the pushing bench's measuring window (`push_settling`, push) | at most 0.1 % per 100 ns | 0.0864 | 0.0517 | 0.0637 | 0.0779 | n/a | schematic | met |
+| Peak impedance at the vdd pin with the 0.2 Ohm and 0.5 nH feed, 0.1 to 20 GHz; without the damped decoupling it peaks near 1.4 kOhm (`rail_impedance`, rail_ac) | at most 10 Ohm | 3.707 | 3.587 | 3.581 | 3.950 | n/a | schematic | met |
+| Buffer duty at clk_int for 0.15 and 0.3 V at res, driven through the coupling MIM, the worse of the two (`first_stage_duty`, first_stage) | 45 to 55 % | 49.46 | 47.60 | 48.53 | 50.95 | n/a | schematic | met |
 | The prescaler divides clk_int cleanly by 4 at the amp_ok amplitude (`first_stage_divider`, first_stage) | at least 1 | 1.000 | 1.000 | 1.000 | 1.000 | n/a | schematic | met |
-| First-stage edge delay against its own rail vddm, the worse of 0.15 and 0.3 V at res (0.4 ps for 20 mV) (`first_stage_pushing`, first_stage) | at most 20 ps/V | 16.60 | 43.02 | 51.60 | 12.88 | n/a | schematic | missed, pending |
-| Edge delay of the filtered-rail chain to clk_out against vddf (0.9 ps for 20 mV of vddf) (`chain_supply`, chain_psv) | at most 45 ps/V | 426.0 | 814.7 | 945.0 | 200.9 | n/a | schematic | missed, pending |
-| Narrowest output pulse of a whole wake-up from power-down release, resonator ringing at 10 mV (`pulse_release`, wake_release) | at least 40 % of period | 49.32 | n/a | 47.66 | n/a | n/a | schematic | met |
-| Narrowest output pulse around a 10 ns power-down pulse while running (`pulse_short_powerdown`, pd_pulse) | at least 40 % of period | 48.99 | n/a | n/a | n/a | n/a | schematic | met |
-| Narrowest clk_out pulse over 200 cycles under the rail shake, res at 0.15 and 0.22 V through the coupling MIM (`buffer_shake_pulse`, buf_shake) | at least 40 % of period | 49.40 | 44.04 | 42.47 | 48.41 | n/a | schematic | met |
-| clk_out edge movement per volt of 50 MHz ripple at the vdd pin, through the filtered rails (0.9 ps for 20 mV) (`path_supply`, chain_ripple) | at most 45 ps/V | 4.120 | 6.820 | 10.33 | 1.900 | n/a | schematic | met |
-| Narrowest output pulse of the 10 mV wake-up with the sequencer launching clk_en 0.17 and 0.39 ns after clk_div (`pulse_wake_launch`, wake_launch) | at least 40 % of period | n/a | n/a | 45.51 | 48.26 | n/a | schematic | met |
+| First-stage edge delay against its own rail vddm, the worse of 0.15 and 0.3 V at res (0.4 ps for 20 mV) (`first_stage_pushing`, first_stage) | at most 20 ps/V | 16.88 | 40.65 | 51.83 | 14.05 | n/a | schematic | missed, pending |
+| Edge delay of the filtered-rail chain to clk_out against vddf (0.9 ps for 20 mV of vddf) (`chain_supply`, chain_psv) | at most 45 ps/V | 443.0 | 837.4 | 972.1 | 211.4 | n/a | schematic | missed, pending |
+| Narrowest output pulse of a whole wake-up from power-down release, resonator ringing at 10 mV (`pulse_release`, wake_release) | at least 40 % of period | 48.67 | n/a | 47.22 | n/a | n/a | schematic | met |
+| Narrowest output pulse around a 10 ns power-down pulse while running (`pulse_short_powerdown`, pd_pulse) | at least 40 % of period | 48.59 | n/a | n/a | n/a | n/a | schematic | met |
+| Narrowest clk_out pulse over 200 cycles under the rail shake, res at 0.15 and 0.22 V through the coupling MIM (`buffer_shake_pulse`, buf_shake) | at least 40 % of period | 49.49 | 42.06 | 41.54 | 48.31 | n/a | schematic | met |
+| clk_out edge movement per volt of 50 MHz ripple at the vdd pin, through the filtered rails (0.9 ps for 20 mV) (`path_supply`, chain_ripple) | at most 45 ps/V | 4.260 | 7.830 | 11.91 | 1.830 | n/a | schematic | met |
+| Narrowest output pulse of the 10 mV wake-up with the sequencer launching clk_en 0.17 and 0.65 ns after clk_div (`pulse_wake_launch`, wake_launch) | at least 40 % of period | n/a | n/a | 43.82 to 43.86 | 48.20 | n/a | schematic | met |
 | Amplitude at res at which amp_ok rises, detector alone on a 10 uA unit; the buffer and prescaler are checked from 150 mV (first_stage) and the gate opens 64 cycles later at about 1.5 times the threshold, and growth from 10 mV to 200 mV takes 3 time constants, inside the 400 ns wake-up (`det_threshold`, det_threshold) | 120 to 200 mV | 156.0 | 171.6 | 145.0 | 151.3 | n/a | configured | met |
 | Amplitude at res at which amp_ok rises, mismatch (`det_threshold_mismatch`, det_threshold) | 120 to 200 mV | n/a | n/a | n/a | n/a | 126.0 (sample 6) | configured | met |
-| Largest amp_ok after pd rises 100 ns into the growth from 10 mV, while amp_ok is low (`det_pd_amp_ok`, det_pd_growth) | at most 100 mV | 27.88 | n/a | 22.17 | n/a | n/a | schematic | met |
+| Largest amp_ok after pd rises 100 ns into the growth from 10 mV, while amp_ok is low (`det_pd_amp_ok`, det_pd_growth) | at most 100 mV | 31.33 | n/a | 22.86 | n/a | n/a | schematic | met |
 | Falling edges of pd_a after it rises for a pd raised during the growth (`det_pd_a_bounce`, det_pd_growth) | at most 0 | 0 | n/a | 0 | n/a | n/a | schematic | met |
-| Delay from opening the motional branch after clk_ready to clk_ready falling (about 20 periods) (`det_stop_ready`, det_stop) | at most 10 ns | 6.765 | n/a | 9.007 | n/a | n/a | schematic | met |
-| Highest clk_out over the last 30 ns after the motional branch opens, so the output stops low (`det_stop_level`, det_stop) | at most 10 % of vddf | 3.643e-05 | n/a | 3.837e-05 | n/a | n/a | schematic | met |
-| Largest amp_ok before the unit current settles on a 50 us supply ramp with pd low (`det_ramp_amp_ok`, det_ramp) | at most 100 mV | n/a | n/a | 53.15 | 25.44 | n/a | schematic | met |
+| Delay from opening the motional branch after clk_ready to clk_ready falling (about 20 periods) (`det_stop_ready`, det_stop) | at most 10 ns | 6.460 | n/a | 8.534 | n/a | n/a | schematic | met |
+| Highest clk_out over the last 30 ns after the motional branch opens, so the output stops low (`det_stop_level`, det_stop) | at most 10 % of vddf | 3.665e-05 | n/a | 3.921e-05 | n/a | n/a | schematic | met |
+| Largest amp_ok before the unit current settles on a 50 us supply ramp with pd low (`det_ramp_amp_ok`, det_ramp) | at most 100 mV | n/a | n/a | 47.23 | 24.46 | n/a | schematic | met |
 
 Rows on the open list, with the reason given there:
 
@@ -94,16 +94,17 @@ Rows on the open list, with the reason given there:
 Other open items:
 
 - `frequency_target`: unmet: the clock runs at 2150.8 MHz at typical (wake, typ, CI of commit 34ca772), 1.65 % above the 2115.8 MHz that the product is meant to deliver; the oscillation sits at fs sqrt(1 + Cm / (C0 + CL)) above the series resonance for any finite load; three attempts recorded in doc/attempts/ (the core as built, 1 and 3 pF more at res, which left n at 1.72 and 0.58 while the clock fell only to 2140.8 and 2131.0 MHz, and a resonator ordered by the datasheet's rule at 2081.56 MHz, on which the clock ran at 2116.08 MHz); open, out of reach on the specification's resonator
+- `falrin_trim`: not built: the trimmable capacitor bank at res comes next. core_modes prints the margins that its top code will leave, with 0.7 pF and 2.1 Ohm more at res (signoff sim, core_modes, the four corners, outside CI): with the start-up boost on 2.13 (slow_hot) to 2.26 (fast_hot) against the 3.3 that the bank needs, and with it off 1.85 (slow_hot) to 2.04 (fast_hot) against 2.0. Tail current alone cannot close the first: doubling it took n at that load only to 2.25 to 2.51 with the tail device out of saturation at slow_hot (doc/design_notes.md, section Start-up boost and running current), so the bank's work must also give the core more margin per unit of load at res
 
 ## Wake-up
 
 ![Wake-up from 10 mV](datasheet_wake.png)
 
-Amplitude at `res` after the resonator is kicked to 10 mV, wake bench at typ and slow_cold of the sign-off run in `build/signoff/falrin`. Dotted lines mark clk_ready. The dashed model curves are drawn from the model bench's printed growth time constant and detector threshold, as an exponential from 10 mV to the threshold, because `falrin.model` gives no envelope against time. The model itself integrates the time constant over the amplitude. clk_ready rises at 217.9 ns at typ. The agreement bench's model gives clk_ready at 222.9 ns at typ against 217.9 ns on transistors. clk_ready rises at 219.7 ns at slow_cold. The agreement bench's model gives clk_ready at 223.6 ns at slow_cold against 219.7 ns on transistors.
+Amplitude at `res` after the resonator is kicked to 10 mV, wake bench at typ and slow_cold of the sign-off run in `build/signoff/falrin`. Dotted lines mark clk_ready. The dashed model curves are drawn from the model bench's printed growth time constant and detector threshold, as an exponential from 10 mV to the threshold, because `falrin.model` gives no envelope against time. The model itself integrates the time constant over the amplitude. clk_ready rises at 185.8 ns at typ. The agreement bench's model gives clk_ready at 188.3 ns at typ against 185.8 ns on transistors. clk_ready rises at 187.8 ns at slow_cold. The agreement bench's model gives clk_ready at 189.7 ns at slow_cold against 187.8 ns on transistors.
 
 ![Wake-up from power-down release](datasheet_release.png)
 
-Wake-up from power-down release, wake_release bench at typ of the sign-off run in `build/signoff/falrin` (upper panel), with the resonator still ringing at 10 mV when pd falls, and the model bench's phases at typ (lower panel), which start from the resonator's thermal amplitude. The dashed line is the model's clk_ready. On transistors at typ, clk_ready rises 559.0 ns after pd falls. The model at typ gives clk_ready 1110 ns after pd falls, growing from its thermal amplitude of 7.73 uV.
+Wake-up from power-down release, wake_release bench at typ of the sign-off run in `build/signoff/falrin` (upper panel), with the resonator still ringing at 10 mV when pd falls, and the model bench's phases at typ (lower panel), which start from the resonator's thermal amplitude. The dashed line is the model's clk_ready. On transistors at typ, clk_ready rises 560.8 ns after pd falls. The model at typ gives clk_ready 1006 ns after pd falls, growing from its thermal amplitude of 7.90 uV.
 
 ## Frequency and supply pushing
 
@@ -113,10 +114,10 @@ Frequency at `res` at the push bench's three supply points at each corner of the
 
 | Corner | f at 1.08 V (MHz) | f at 1.2 V (MHz) | f at 1.32 V (MHz) | Pushing (ppm/V) |
 |---|---|---|---|---|
-| typ | 2150.457 | 2150.474 | 2150.489 | 66.6 |
-| slow_hot | 2149.785 | 2149.805 | 2149.821 | 76.2 |
-| slow_cold | 2149.684 | 2149.699 | 2149.712 | 55.9 |
-| fast_hot | 2151.285 | 2151.307 | 2151.325 | 87.3 |
+| typ | 2150.754 | 2150.771 | 2150.785 | 64.5 |
+| slow_hot | 2150.074 | 2150.093 | 2150.109 | 72.5 |
+| slow_cold | 2149.967 | 2149.982 | 2149.995 | 55.2 |
+| fast_hot | 2151.595 | 2151.616 | 2151.633 | 82.1 |
 
 ## Spur
 
@@ -126,10 +127,10 @@ Phase sidebands of clk_out for 20 mV at 50 MHz on vdd, spur bench of the sign-of
 
 | Corner | Phase sideband +50 MHz (dBc) | Phase sideband -50 MHz (dBc) | Raw spectrum +50 MHz (dBc) | Raw spectrum -50 MHz (dBc) |
 |---|---|---|---|---|
-| typ | -52.75 | -52.75 | -65.60 | -62.97 |
-| slow_hot | -49.01 | -49.02 | -61.43 | -63.49 |
-| slow_cold | -45.80 | -45.80 | -59.03 | -57.22 |
-| fast_hot | -56.40 | -56.40 | -61.92 | -62.07 |
+| typ | -50.71 | -50.71 | -63.90 | -60.59 |
+| slow_hot | -44.61 | -44.61 | -67.75 | -58.61 |
+| slow_cold | -40.05 | -40.05 | -61.39 | -61.41 |
+| fast_hot | -55.53 | -55.53 | -61.03 | -60.52 |
 
 ## Phase noise
 
@@ -139,10 +140,10 @@ Phase noise estimate from the model bench of the sign-off run in `build/signoff/
 
 | Corner | At 1 MHz (dBc/Hz) | Loaded Q | Noise factor | Carrier (uW) | Flicker corner (kHz) |
 |---|---|---|---|---|---|
-| typ | -149.4 | 1018 | 2.21 | 127.8 | 2761 |
-| slow_hot | -149.5 | 1018 | 2.06 | 127.8 | 2288 |
-| slow_cold | -149.2 | 1018 | 2.18 | 87.8 | 2294 |
-| fast_hot | -147.9 | 1019 | 2.31 | 194.1 | 5457 |
+| typ | -148.3 | 1018 | 2.14 | 93.7 | 2688 |
+| slow_hot | -148.4 | 1017 | 2.02 | 92.9 | 2180 |
+| slow_cold | -147.9 | 1017 | 2.09 | 60.3 | 2180 |
+| fast_hot | -146.9 | 1019 | 2.25 | 149.7 | 5432 |
 
 ## amp_ok threshold mismatch
 
@@ -156,25 +157,25 @@ The core, the reference and the detector are drawn and signed off in their own c
 
 | Block | Verdict | Area (um2) | DRC | LVS | Extraction |
 |---|---|---|---|---|---|
-| falrin_core | PASS | 7114.6 | pass (no violation) | pass (16 devices and 6 ports match) | pass (458.9 fF and 5 resistors of wiring in build/signoff/falrin_core/netlists/falrin_core.spice) |
-| falrin_ref | PASS | 8416.3 | pass (no violation) | pass (37 devices and 9 ports match) | pass (521.6 fF and 0 resistors of wiring in build/signoff/falrin_ref/netlists/falrin_ref.spice) |
+| falrin_core | PASS | 7114.6 | pass (no violation) | pass (16 devices and 6 ports match) | pass (439.1 fF and 5 resistors of wiring in build/signoff/falrin_core/netlists/falrin_core.spice) |
+| falrin_ref | PASS | 9010.4 | pass (no violation) | pass (40 devices and 10 ports match) | pass (634.3 fF and 0 resistors of wiring in build/signoff/falrin_ref/netlists/falrin_ref.spice) |
 | falrin_det | PASS | 6014.1 | pass (no violation) | pass (35 devices and 7 ports match) | pass (202.4 fF and 0 resistors of wiring in build/signoff/falrin_det/netlists/falrin_det.spice) |
 
 | Block | Row | Netlist | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| falrin_core | `core_margin` | layout | 3.546 | 3.429 | 3.754 | met |
-| falrin_ref | `ref_stability` | layout | -7.847 | -8.126 | -7.272 | met |
+| falrin_core | `core_margin` | layout | 4.005 | 3.875 | 4.178 | met |
+| falrin_ref | `ref_stability` | layout | -7.685 | -7.946 | -7.145 | met |
 | falrin_det | `det_threshold` | layout | 156.0 | 145.0 | 151.3 | met |
 
-![falrin_core](layout_falrin_core.png)
+![falrin_core](../../../tmp/ci/main/doc/layout_falrin_core.png)
 
 Layout of falrin_core (`layout/png.py`).
 
-![falrin_ref](layout_falrin_ref.png)
+![falrin_ref](../../../tmp/ci/main/doc/layout_falrin_ref.png)
 
 Layout of falrin_ref (`layout/png.py`).
 
-![falrin_det](layout_falrin_det.png)
+![falrin_det](../../../tmp/ci/main/doc/layout_falrin_det.png)
 
 Layout of falrin_det (`layout/png.py`).
 
@@ -188,5 +189,5 @@ You can replay the typical wake-up on a resonator before you order it, for examp
 
 ## Power-down during a supply ramp
 
-You can hold pd low while vdd ramps up. The detector's enable delay is charged from the reference, so it cannot run out before the bias is up, and amp_ok stays low until then. On a 50 us ramp from 0 V with pd low, amp_ok reaches at most 53.15 mV at slow_cold, 25.44 mV at fast_hot before the unit current settles (det_ramp, sign-off run in `build/signoff/falrin`, limit 100 mV). Slower ramps are not simulated. If your supply ramps more slowly than 50 us, hold pd high until vdd is within 1.08 to 1.32 V.
+You can hold pd low while vdd ramps up. The detector's enable delay is charged from the reference, so it cannot run out before the bias is up, and amp_ok stays low until then. On a 50 us ramp from 0 V with pd low, amp_ok reaches at most 47.23 mV at slow_cold, 24.46 mV at fast_hot before the unit current settles (det_ramp, sign-off run in `build/signoff/falrin`, limit 100 mV). Slower ramps are not simulated. If your supply ramps more slowly than 50 us, hold pd high until vdd is within 1.08 to 1.32 V.
 

@@ -86,7 +86,7 @@ temperature more than the cascode's Vgs falls, so moving ncas only trades slow_h
 about 30 mV at slow_hot. At 45 um the steady runs read 18.4 mV (cascode, slow_hot), 23.4 mV (tail device,
 slow_cold) and 75.7 mV (M1, fast_hot). Each cut of the running current then took the cascode's margin at
 slow_hot down again, through a smaller swing and a lower running source, so the replica's resistor was
-shortened with it, to 65.5 um at 1.55 mA, where push read 17.2 mV at slow_hot and 25.0 mV at slow_cold one
+shortened with it, to 65.5 um at 1.59 mA, where push read 17.2 mV at slow_hot and 25.0 mV at slow_cold one
 step before (66 um, signoff sim, outside CI).
 
 **The replica that sets ncas had a 3-sigma offset near four times the cascode's margin.** One 2 um by 0.13 um
@@ -99,7 +99,7 @@ sigma is 5.3 mV, so 3 sigma is 16 mV. The least saturation margin must therefore
 `core_saturation` is the run that shows it.
 
 **The running current was set through the degeneration of the core's bias diode.** Cutting XMPK's width
-would have left its fingers unlike the diode's. XRK went from 6 to 4.8 um instead, for a 1.55 mA tail at typ; at 5 um it
+would have left its fingers unlike the diode's. XRK went from 6 to 4.8 um instead, for a 1.59 mA tail at typ (push, CI of 9081f31); at 5 um it
 had cut icore 11.4 % at typ and 13.2 % at slow_cold (DC operating points of the reference, schematic).
 
 ## Benches
@@ -350,7 +350,7 @@ the whole macro about 3.30 mA. The clock at clk_int alone drove about 100 fF of 
 in its last buffer, a metered copy of the buffer and gate on ideal rails at typ). The prescaler's input stages were
 halved, the clock AND and output driver cut to three quarters, and the clk_int driver and the inverted-clock
 inverter cut to match, which took vddf from 970 to 884 uA in that copy. The core's running current went from
-1.7 to 1.55 mA at typ, with the boost raised to about 50 % so that start-up keeps its margin.
+1.7 to 1.59 mA at typ, with the boost raised to about 50 % so that start-up keeps its margin.
 
 **Halving the whole prescaler kept the gate open through a power-down at slow_cold.** With every device of the
 counter at half width, its outputs reached the select decode late, and once the amplitude had grown the
@@ -360,11 +360,15 @@ clk_en's fall, clk_out ran on until pd_a cut the bias, and the last pulse was 38
 copy of the deck; the inverted-clock inverter at three quarters was not the cause.
 
 **The trimmed clock path and the smaller core amplitude used up the spur's margin.** `spur` at slow_cold read
--43.6 dBc with the wire loads on the earlier gate and core (a copy of the signoff deck) and -41.1 dBc once the
-drivers and the whole prescaler were trimmed and the core ran at 1.6 mA (signoff sim, outside CI), against
--40 dBc. That is the whole
-1.3 ps of edge movement that the budget allows, so a further cut in the clock path's drive must come with
-more filtering of vddf.
+-43.6 dBc with the wire loads on the earlier gate and core (a copy of the signoff deck), -41.1 dBc once the
+drivers and the whole prescaler were trimmed and the core ran at 1.6 mA (signoff sim, outside CI), and
+-40.05 dBc at 1.59 mA with the prescaler's evaluating stages restored (CI of commit 9081f31), against -40 dBc.
+A copy of that CI deck with its inner nodes saved puts the movement at 50 MHz at 0.36 ps at res, 0.44 ps at
+the first stage's output, 0.70 ps after the first AC-coupled inverter, 0.85 ps at clk_int, 0.86 ps at the
+AND's output and 1.48 ps at clk_out, so the output driver into 50 fF adds the most. More filtering of vddf
+does not help: 35 Ohm in place of 25 Ohm in the second section read -39.4 dBc, because vddf sat 6 mV lower
+and every edge slowed. Restoring the output driver's full width would cost about 25 uA, which the running
+current's 3.04 mA target does not hold, so the row stands met with 0.05 dB to spare.
 
 ## Sequencer and co-simulation
 
