@@ -143,6 +143,10 @@ values such as 0.7p and 1e-18, on a parameter that had the capacitor's own name,
 The deck now sets integer flags that choose the value inside the element line. Both the name and the value's
 form changed at once, so which of the two was at fault was not isolated.
 
+**An `.ic` on `v(xana.amp_ok)` stopped the spur deck.** amp_ok is a port of the analog top, so its node is
+`amp_ok` at the top level, and ngspice reported an `.ic` syntax error and an empty netlist. The deck sets
+`v(amp_ok)`.
+
 **`setplot noise1` found no plot after a `reset`.** The plots are numbered on from the analyses before the
 reset. The model's core deck now takes the plot before the current one, which is the spectrum of the last
 noise analysis.
@@ -351,6 +355,11 @@ in its last buffer, a metered copy of the buffer and gate on ideal rails at typ)
 halved, the clock AND and output driver cut to three quarters, and the clk_int driver and the inverted-clock
 inverter cut to match, which took vddf from 970 to 884 uA in that copy. The core's running current went from
 1.7 to 1.59 mA at typ, with the boost raised to about 50 % so that start-up keeps its margin.
+
+**The gate's estimated loads took the shake pulse to within 1 % of its limit.** With 8 fF on the clk_int spine
+and 5 fF on ckb, `buf_shake` at slow_cold read 40.99 % against 42.78 % without them, because the buffer's last
+inverter slowed at 0.15 V at res. The trimmed clock load brought it to 43.1 % (signoff sim, outside CI), and
+the CI of commit 9081f31 read 41.5 % with the core at 1.59 mA.
 
 **Halving the whole prescaler kept the gate open through a power-down at slow_cold.** With every device of the
 counter at half width, its outputs reached the select decode late, and once the amplitude had grown the
