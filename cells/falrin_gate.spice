@@ -2,8 +2,8 @@
 .subckt falrin_gate vddf vss clk_int clk_en amp_ok clk_out clk_div
 
 * local inverted clock
-XMNCK ckb clk_int vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad={1.5u*0.34u} as={1.5u*0.34u} pd={2*1.5u+0.68u} ps={2*1.5u+0.68u} $ one stage from clk_int keeps the clock pair skew near 20 ps
-XMPCK ckb clk_int vddf vddf sg13_lv_pmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ one stage from clk_int keeps the clock pair skew near 20 ps
+XMNCK ckb clk_int vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad={1.5u*0.34u} as={1.5u*0.34u} pd={2*1.5u+0.68u} ps={2*1.5u+0.68u} $ three quarters of the first cut for current, enough for the registers' clock gates; one stage from clk_int keeps the clock pair close
+XMPCK ckb clk_int vddf vddf sg13_lv_pmos w=3u l=0.13u ng=1 ad={3u*0.34u} as={3u*0.34u} pd={2*3u+0.68u} ps={2*3u+0.68u} $ three quarters of the first cut for current, enough for the registers' clock gates; one stage from clk_int keeps the clock pair close
 
 * While amp_ok is low the select and capture registers are cleared and the enable latch is
 * closed. amp_ok is a vdd level, which only turns the reset pull-ups harder off.
