@@ -16,6 +16,7 @@ START_CYCLES = 20
 OPENING_POINTS = 5
 PUSH_WINDOW = 250e-9
 SPUR_WINDOW = 200e-9, 400e-9
+SETTLED_WINDOW = 800e-9, 1000e-9
 PUSH_NAMES = ["v(res)", "v(xcore.src)", "v(clk_int)", "v(vddf)", "v(xcore.gate)"]
 
 
@@ -124,21 +125,30 @@ def push():
     print(f"amp_slope_worst_pct = {max(slopes):.4f}")
 
 
-def spur():
-    wave = read_wrdata(folder() / "spur.txt", ["v(res)", "v(clk_out)", "v(xana.vddf)", "v(clk_ready)"])
+def spur_figures(name, stated, window):
+    """Amplitude, its drift and the phase sidebands of clk_out's rising edges at 50 MHz over a window."""
+    wave = read_wrdata(folder() / name, ["v(res)", "v(clk_out)", "v(xana.vddf)", "v(clk_ready)"])
     time = wave["time"]
-    start_amplitude(time, wave["v(res)"], logged("settled_mv") * 1e-3)
-    start, stop = SPUR_WINDOW
-    window = (time >= start) & (time <= stop)
+    start_amplitude(time, wave["v(res)"], stated)
+    start, stop = window
+    inside = (time >= start) & (time <= stop)
     slope, amplitude = amplitude_slope(time, wave["v(res)"], start, stop)
     print(f"amplitude_mv = {amplitude * 1e3:.1f}")
     print(f"amp_slope_pct = {slope:.3f}")
-    rail = float(np.mean(wave["v(xana.vddf)"][window]))
-    edges = crossings(time[window], wave["v(clk_out)"][window], rail / 2)
+    rail = float(np.mean(wave["v(xana.vddf)"][inside]))
+    edges = crossings(time[inside], wave["v(clk_out)"][inside], rail / 2)
     upper, lower = phase_sidebands_dbc(edges, 50e6)
     print(f"spur_upper_dbc = {upper:.2f}")
     print(f"spur_lower_dbc = {lower:.2f}")
     print(f"spur_dbc = {max(upper, lower):.2f}")
+
+
+def spur():
+    spur_figures("spur.txt", logged("settled_mv") * 1e-3, SPUR_WINDOW)
+
+
+def spur_settled():
+    spur_figures("spur_settled.txt", logged("kick_mv") * 1e-3, SETTLED_WINDOW)
 
 
 def powerdown():
@@ -324,6 +334,7 @@ def main(argv):
         "wake": wake,
         "push": push,
         "spur": spur,
+        "spur_settled": spur_settled,
         "powerdown": powerdown,
         "wake_release": wake_release,
         "pd_pulse": pd_pulse,
