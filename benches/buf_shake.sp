@@ -19,7 +19,7 @@ rpd pddrv pd_a 1k
 xpd vdd 0 pd_a en enb vddm vddf nbias ncas pbias vgcore falrin_pd
 xref vdd 0 en enb nbias ncas pbias vgcore icore amp_ok_det falrin_ref
 xdet vdd 0 res nbias pbias en amp_ok_det falrin_det
-xdecap vdd 0 falrin_decap
+xdecap vdd 0 vddc falrin_decap
 xcorediode icore icore 0 0 sg13_lv_nmos w=20u l=1u ng=2 ad={20u*0.19u} as={20u*0.21u} pd={20u+2*0.38u} ps={20u+2*0.38u}
 
 * resonator node, near the core's gate bias

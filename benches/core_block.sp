@@ -11,14 +11,14 @@ Falrin core margin with its bias and loads
 vsupply vdd 0 {vdd}
 vpd pd_a 0 0
 ven clk_en 0 0
-vmeter vdd vdd_core 0
+vmeter vddc vdd_core 0
 xpd vdd 0 pd_a en enb vddm vddf nbias ncas pbias vgcore falrin_pd
 xref vdd 0 en enb nbias ncas pbias vgcore icore amp_ok falrin_ref
 xcore vdd_core 0 res icore ncas vgcore falrin_core
 xdet vdd 0 res nbias pbias en amp_ok falrin_det
 xbuf 0 vddm vddf res nbias clk_int falrin_buf
 xgate vddf 0 clk_int clk_en amp_ok clk_out clk_div falrin_gate
-xdecap vdd 0 falrin_decap
+xdecap vdd 0 vddc falrin_decap
 cload clk_out 0 50f
 
 * resonator with its motional branch replaced by a test current

@@ -25,9 +25,9 @@ cbank res bank {bank ? 0.7p : 1e-18}
 rbank bank 0 2.1
 
 * saturation replicas of the core at rest
-xrep vdd xana.xcore.gate xana.xcore.src xana.xcore.tail xana.ncas xana.icore core_replicas
+xrep xana.vddc xana.xcore.gate xana.xcore.src xana.xcore.tail xana.ncas xana.icore core_replicas
 
-.save v(res) v(top) v(bot) v(vdd) v(xana.xcore.src) v(xana.xcore.tail) i(vsupply)
+.save v(res) v(top) v(bot) v(vdd) v(xana.vddc) v(xana.xcore.src) v(xana.xcore.tail) i(vsupply)
 + @n.xrep.xm1rep.nsg13_lv_nmos[vdss] @n.xrep.xmcrep.nsg13_lv_nmos[vdss] @n.xrep.xmtrep.nsg13_lv_nmos[vdss]
 .tran 5p 60n 0 5p
 
@@ -54,7 +54,7 @@ foreach case 1 2 3 4
   reset
   op
   let core_ma = -i(vsupply) * 1000
-  let rest_m1 = (v(vdd) - v(xana.xcore.src) - @n.xrep.xm1rep.nsg13_lv_nmos[vdss]) * 1000
+  let rest_m1 = (v(xana.vddc) - v(xana.xcore.src) - @n.xrep.xm1rep.nsg13_lv_nmos[vdss]) * 1000
   let rest_cascode = (v(xana.xcore.src) - v(xana.xcore.tail) - @n.xrep.xmcrep.nsg13_lv_nmos[vdss]) * 1000
   let rest_tail = (v(xana.xcore.tail) - @n.xrep.xmtrep.nsg13_lv_nmos[vdss]) * 1000
   set case_ma = "$&core_ma"

@@ -1,9 +1,9 @@
 * Falrin core saturation replicas
 * The extraction renames and splits the core's devices, so their own vdss cannot be probed. Each
-* replica is one finger of its device, held by ideal followers at that device's terminal voltages and
-* fed from a follower of vdd, so it draws nothing from the macro. Its vdss is then the device's own.
-.subckt core_replicas vdd gate src tail ncas icore
-emd m1d 0 vdd 0 1
+* replica is one finger of its device, held by ideal followers at that device's terminal voltages, so
+* it draws nothing from the macro. Its vdss is then the device's own.
+.subckt core_replicas drain gate src tail ncas icore
+emd m1d 0 drain 0 1
 em1g m1g 0 gate 0 1
 em1s m1s 0 src 0 1
 xm1rep m1d m1g m1s 0 sg13_lv_nmos w=5u l=0.13u ad={5u*0.29u} as={5u*0.29u} pd={5u+0.58u} ps={5u+0.58u}

@@ -4,7 +4,7 @@ Falrin model, reference and core bias after power-down release
 
 * supply, with the core's share sensed
 vsupply vdd 0 {vdd}
-vcore vdd vdd_core 0
+vcore vddc vdd_core 0
 
 * release power-down at t = 0
 * The gate takes no bias line and is left out, because with it this run stopped in 'timestep too small'
@@ -16,7 +16,7 @@ xref vdd 0 en enb nbias ncas pbias vgcore icore amp_ok falrin_ref
 xcore vdd_core 0 res icore ncas vgcore falrin_core
 xdet vdd 0 res nbias pbias en amp_ok falrin_det
 xbuf 0 vddm vddf res nbias clk_int falrin_buf
-xdecap vdd 0 falrin_decap
+xdecap vdd 0 vddc falrin_decap
 
 * resonator below its resonance, with bumps
 lbump1 res b1 50p

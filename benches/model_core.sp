@@ -4,7 +4,7 @@ Falrin model, core load and noise at res
 
 * supply, with the core's share sensed
 vsupply vdd 0 {vdd}
-vcore vdd vdd_core 0
+vcore vddc vdd_core 0
 
 * macro with the gate closed and amp_ok held low
 vpd pd_a 0 0
@@ -16,7 +16,7 @@ xcore vdd_core 0 res icore ncas vgcore falrin_core
 xdet vdd 0 res nbias pbias en amp_ok falrin_det
 xbuf 0 vddm vddf res nbias clk_int falrin_buf
 xgate vddf 0 clk_int clk_en amp_ok_low clk_out clk_div falrin_gate
-xdecap vdd 0 falrin_decap
+xdecap vdd 0 vddc falrin_decap
 cload clk_out 0 50f
 
 * test current into res

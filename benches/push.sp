@@ -18,20 +18,20 @@ xpd vdd 0 pd_a en enb vddm vddf nbias ncas pbias vgcore falrin_pd
 * The start-up boost is held off, as amp_ok holds it once it has risen, so each trial starts
 * from the running tail current.
 xref vdd 0 en enb nbias ncas pbias vgcore icore vdd falrin_ref
-vmeter vdd vdd_core 0
+vmeter vddc vdd_core 0
 xcore vdd_core 0 res icore ncas vgcore falrin_core
 xdet vdd 0 res nbias pbias en amp_ok falrin_det
 xbuf 0 vddm vddf res nbias clk_int falrin_buf
 xgate vddf 0 clk_int clk_en amp_ok_low clk_out clk_div falrin_gate
-xdecap vdd 0 falrin_decap
+xdecap vdd 0 vddc falrin_decap
 cload clk_out 0 50f
 xres res 0 0 falrin_resonator astart={astart} cload=1.1p
 
 * saturation voltages from replicas
 .include $ROOT/benches/core_replicas.inc
-xrep vdd xcore.gate xcore.src xcore.tail ncas icore core_replicas
+xrep vdd_core xcore.gate xcore.src xcore.tail ncas icore core_replicas
 
-.save v(res) v(xcore.src) v(clk_int) v(vddf) v(vdd) v(xcore.gate) v(xcore.tail) i(vmeter)
+.save v(res) v(xcore.src) v(clk_int) v(vddf) v(vdd) v(vdd_core) v(xcore.gate) v(xcore.tail) i(vmeter)
 + @n.xrep.xm1rep.nsg13_lv_nmos[vdss] @n.xrep.xmcrep.nsg13_lv_nmos[vdss] @n.xrep.xmtrep.nsg13_lv_nmos[vdss]
 
 * core's source at its running level through the operating point
@@ -168,7 +168,7 @@ foreach supply 1.08 1.2 1.32
   echo "core_ma_$&points = $&core_ma"
 
   * saturation margins over the last cycles, node voltages less the replicas' vdss
-  let m1 = v(vdd) - v(xcore.src) - @n.xrep.xm1rep.nsg13_lv_nmos[vdss]
+  let m1 = v(vdd_core) - v(xcore.src) - @n.xrep.xm1rep.nsg13_lv_nmos[vdss]
   let mc = v(xcore.src) - v(xcore.tail) - @n.xrep.xmcrep.nsg13_lv_nmos[vdss]
   let mt = v(xcore.tail) - @n.xrep.xmtrep.nsg13_lv_nmos[vdss]
   meas tran m1_min min m1 from=$&window_from to=$&run_end

@@ -10,7 +10,7 @@ rpd pd_drive pd_a 1k
 xpd vdd 0 pd_a en enb vddm vddf nbias ncas pbias vgcore falrin_pd
 * amp_ok high, the boost off as in the running state
 xref vdd 0 en enb nbias ncas pbias vgcore icore vdd falrin_ref
-xdecap vdd 0 falrin_decap
+xdecap vdd 0 vddc falrin_decap
 
 * load icore and ncas like the core's diode and tail
 xdiodecas icore ncas dmid 0 sg13_lv_nmos w=10u l=0.13u ng=2 ad={10u*0.19u} as={10u*0.21u} pd={10u+2*0.38u} ps={10u+2*0.38u}

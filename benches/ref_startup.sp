@@ -27,7 +27,7 @@ vpd_p pd_drive_p 0 pwl(0 {vdd} 100p 0)
 rpd_p pd_drive_p pd_a_p 100
 xpd_p vdd_p 0 pd_a_p en_p enb_p vddm_p vddf_p nbias_p ncas_p pbias_p vgcore_p falrin_pd
 xref_p vdd_p 0 en_p enb_p nbias_p ncas_p pbias_p vgcore_p icore_p 0 falrin_ref
-xdecap_p vdd_p 0 falrin_decap
+xdecap_p vdd_p 0 vddc_p falrin_decap
 xloads_p vdd_p 0 nbias_p ncas_p pbias_p vgcore_p icore_p bias_loads
 vunit_p vdd_p unit_p 0
 xunit_p unit_p 0 nbias_p ncas_p unit_monitor
@@ -39,7 +39,7 @@ vpd_r pd_drive_r 0 0
 rpd_r pd_drive_r pd_a_r 100
 xpd_r vdd_r 0 pd_a_r en_r enb_r vddm_r vddf_r nbias_r ncas_r pbias_r vgcore_r falrin_pd
 xref_r vdd_r 0 en_r enb_r nbias_r ncas_r pbias_r vgcore_r icore_r 0 falrin_ref
-xdecap_r vdd_r 0 falrin_decap
+xdecap_r vdd_r 0 vddc_r falrin_decap
 xloads_r vdd_r 0 nbias_r ncas_r pbias_r vgcore_r icore_r bias_loads
 vunit_r vdd_r unit_r 0
 xunit_r unit_r 0 nbias_r ncas_r unit_monitor

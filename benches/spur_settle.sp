@@ -16,11 +16,11 @@ xpd vdd 0 pd_a en enb vddm vddf nbias ncas pbias vgcore falrin_pd
 * The start-up boost is held off, as amp_ok holds it once it has risen, so each trial starts
 * from the running tail current.
 xref vdd 0 en enb nbias ncas pbias vgcore icore vdd falrin_ref
-xcore vdd 0 res icore ncas vgcore falrin_core
+xcore vddc 0 res icore ncas vgcore falrin_core
 xdet vdd 0 res nbias pbias en amp_ok falrin_det
 xbuf 0 vddm vddf res nbias clk_int falrin_buf
 xgate vddf 0 clk_int clk_en amp_ok_low clk_out clk_div falrin_gate
-xdecap vdd 0 falrin_decap
+xdecap vdd 0 vddc falrin_decap
 cload clk_out 0 50f
 xres res 0 0 falrin_resonator astart={astart} cload=0.98p
 

@@ -2,11 +2,11 @@
 .subckt falrin_analog vdd vss res pd_a clk_en clk_out clk_div amp_ok
 xpd vdd vss pd_a en enb vddm vddf nbias ncas pbias vgcore falrin_pd
 xref vdd vss en enb nbias ncas pbias vgcore icore amp_ok falrin_ref
-xcore vdd vss res icore ncas vgcore falrin_core
+xcore vddc vss res icore ncas vgcore falrin_core
 xdet vdd vss res nbias pbias en amp_ok falrin_det
 xbuf vss vddm vddf res nbias clk_int falrin_buf
 xgate vddf vss clk_int clk_en amp_ok clk_out clk_div falrin_gate
-xdecap vdd vss falrin_decap
+xdecap vdd vss vddc falrin_decap
 
 * estimated route loads between blocks
 * Each block is about 100 um across. Routes are taken at 0.2 fF/um, and res at 0.1 fF/um because it
@@ -27,4 +27,5 @@ XCW13 clk_en vss cparasitic c=20f $ about 100 um from the sequencer to the gate
 XCW14 clk_out vss cparasitic c=10f $ about 50 um from the gate to the macro pin
 XCW15 clk_div vss cparasitic c=20f $ about 100 um from the gate to the sequencer
 XCW16 pd_a vss cparasitic c=20f $ about 100 um from the sequencer to the switches
+XCW17 vddc vss cparasitic c=10f $ about 50 um of 10 um strap from the filter to the core's drain
 .ends

@@ -290,3 +290,8 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
      - serious
      - Belongs to the detector's hysteresis and the trim bank that follow.
      - Not run yet.
+   * - R5.1
+     - Settled, the spur read -39.54 dBc at slow_cold: M1's drain on vdd moved res's mean 1.7 mV.
+     - serious
+     - M1's drain fed through 10 Ohm and 0.75 nF.
+     - ``spur_settled``, slow_cold: -50.56 dBc (signoff sim).

@@ -598,21 +598,22 @@ class Builder:
         fig, axes = pyplot.subplots(figsize=FIGURE_SIZE)
         table = ["| Corner | Phase sideband +50 MHz (dBc) | Phase sideband -50 MHz (dBc) | Raw spectrum +50 MHz (dBc) | Raw spectrum -50 MHz (dBc) |",
                  "|---|---|---|---|---|"]
-        start, stop = post.SPUR_WINDOW
-        for corner in CORNERS:
+        runs = [(corner, "spur", corner, post.SPUR_WINDOW) for corner in CORNERS]
+        runs.append(("slow_cold, settled", "spur_settled", "slow_cold", post.SETTLED_WINDOW))
+        for label, bench, corner, (start, stop) in runs:
             try:
-                wave = read_wrdata(self.spec / "spur" / corner / "spur.txt", WAVE_NAMES)
+                wave = read_wrdata(self.spec / bench / corner / f"{bench}.txt", WAVE_NAMES)
                 edges = clock_edges(wave, start, stop)
                 upper, lower = sideband_sweep(edges, SPUR_SWEEP_HZ)
                 at_upper, at_lower = phase_sidebands_dbc(edges, SPUR_OFFSET_HZ)
                 _, raw_upper, raw_lower = raw_sidebands_dbc(wave["time"], wave["v(clk_out)"], start, stop, SPUR_OFFSET_HZ)
             except MeasureError as error:
-                self.missing("waves", f"spur at {corner}: {error}")
-                table.append(f"| {corner} | missing | missing | missing | missing |")
+                self.missing("waves", f"{bench} at {corner}: {error}")
+                table.append(f"| {label} | missing | missing | missing | missing |")
                 continue
-            line, = axes.plot(SPUR_SWEEP_HZ / 1e6, upper, label=corner, linewidth=1)
+            line, = axes.plot(SPUR_SWEEP_HZ / 1e6, upper, label=label, linewidth=1)
             axes.plot(-SPUR_SWEEP_HZ / 1e6, lower, color=line.get_color(), linewidth=1)
-            table.append(f"| {corner} | {at_upper:.2f} | {at_lower:.2f} | {raw_upper:.2f} | {raw_lower:.2f} |")
+            table.append(f"| {label} | {at_upper:.2f} | {at_lower:.2f} | {raw_upper:.2f} | {raw_lower:.2f} |")
         axes.set_xlabel("offset from the clock (MHz)")
         axes.set_ylabel("phase sideband (dBc)")
         axes.grid(True, alpha=0.3)
@@ -843,9 +844,12 @@ def build(options):
               "![Spur](datasheet_spur.png)", "",
               f"Phase sidebands of clk_out for 20 mV at 50 MHz on vdd, spur bench of the {run}, from the edges in its "
               f"{post.SPUR_WINDOW[0] * 1e9:.0f} to {post.SPUR_WINDOW[1] * 1e9:.0f} ns window, swept over the offset. "
-              "Beside them, the raw spectrum gives the sidebands of the fundamental of the whole clk_out waveform over the "
-              "same window. It holds both edges and the supply's amplitude modulation together, so it need not match the "
-              "rising-edge figure that the spur row holds.", ""] + spur_table
+              "The spur_settled bench at slow_cold kicks the resonator above its running amplitude with the ripple on "
+              f"from the start, and reads {post.SETTLED_WINDOW[0] * 1e9:.0f} to {post.SETTLED_WINDOW[1] * 1e9:.0f} ns, "
+              "once the core has settled. "
+              "Beside them, the raw spectrum gives the sidebands of the fundamental of the whole clk_out waveform over each "
+              "run's window. It holds both edges and the supply's amplitude modulation together, so it need not match the "
+              "rising-edge figure that the spur rows hold.", ""] + spur_table
 
     lines += ["", "## Phase noise", ""]
     if noise_drawn:

@@ -7,7 +7,8 @@ SystemVerilog sequencer opens the output only after the amplitude detector has s
 
 ```
                  vdd ──┬──────────────┬─────────────────────┬──────────────────────────┐
-                       │              │                     │ 25 Ohm, 1 nF             │
+                       │ 10 Ohm,      │                     │ 25 Ohm, 1 nF             │
+                       │ 0.75 nF      │                     │                          │
   BAW ── res ── falrin_core      falrin_det       falrin_buf ◄── vddm ── 25 Ohm, 1 nF ── vddf
   (bench)        │   ▲               │ amp_ok        │ first stage on vddm, chain on vddf  │
                  │   │ icore         ▼               ▼ clk_int                             ▼
@@ -24,7 +25,7 @@ SystemVerilog sequencer opens the output only after the amplitude detector has s
 | falrin_buf | `cells/falrin_buf.spice` | AC-coupled current-limited first stage on vddm with its own bias, replica-biased inverters on vddf |
 | falrin_gate | `cells/falrin_gate.spice` | full-rate retimer, glitch-free AND, output driver, divide-by-4 prescaler |
 | falrin_pd | `cells/falrin_pd.spice` | enable drivers, bias clamps, header and two RC sections of the filtered rails on thick-oxide capacitors |
-| falrin_decap | `cells/falrin_decap.spice` | damped decoupling on vdd |
+| falrin_decap | `cells/falrin_decap.spice` | damped decoupling on vdd, and the RC filter that feeds the core's drain (vddc) |
 | falrin_analog | `cells/falrin_analog.spice` | analog top that joins the blocks |
 | falrin_seq | `rtl/falrin_seq.sv` | wake-up sequencer, whose clock stops once clk_ready is high except for the pd synchroniser; run with the transistors through d_cosim, and as its synthesised kit cells where supply current is read |
 

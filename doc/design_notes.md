@@ -377,7 +377,28 @@ the first stage's output, 0.70 ps after the first AC-coupled inverter, 0.85 ps a
 AND's output and 1.48 ps at clk_out, so the output driver into 50 fF adds the most. More filtering of vddf
 does not help: 35 Ohm in place of 25 Ohm in the second section read -39.4 dBc, because vddf sat 6 mV lower
 and every edge slowed. Restoring the output driver's full width would cost about 25 uA, which the running
-current's 3.04 mA target does not hold, so the row stands met with 0.05 dB to spare.
+current's 3.04 mA target does not hold. Read once the core had settled, the row was missed (next note).
+
+**The core's drain carried the supply ripple onto res, and the settled spur missed at slow_cold.** Read from
+800 to 1000 ns after a 0.38 V kick, with the ripple on from the start, `spur_settled` gave -39.54 dBc at
+slow_cold against -40 (signoff sim, outside CI), where `spur` read -40.05 dBc from its searched start. For
+20 mV of 50 MHz at the pin, the mean of res over each carrier period moved 1.7 mV, which moved the rising and
+falling crossings of res about 0.36 ps in opposite senses. The clock path carried this duty modulation to
+clk_out and grew it to 1.58 ps. Most of the growth is in the output driver, whose rising edge into 50 fF
+reaches only about 0.99 V of the 1.02 V on vddf at slow_cold, so each edge starts from where the pulse before
+it left the node. In copies of the deck at slow_cold, M1's drain on an ideal source of its own took the 50 MHz
+on the mean of res from 1.69 to 0.23 mV, while the reference on such a source left it at 1.70 mV, so the path
+was M1's drain, through its gate-drain capacitance and output conductance.
+
+M1's drain now takes its supply through an RC filter of its own in falrin_decap, 10 Ohm of rppd and 0.75 nF
+of thick-oxide MOS, with a corner near 21 MHz. Settled at slow_cold on the sign-off netlist (signoff sim,
+outside CI), 10 Ohm with 0.5 nF read -47.0 dBc, 10 Ohm with 0.75 nF -50.56 dBc, 10 Ohm with 1 nF -53.4 dBc and
+15 Ohm with 0.5 nF -50.16 dBc. With every block from its schematic, whose M1 has more gate capacitance, the
+run read -37.7 dBc without the filter, -44.8 dBc with 10 Ohm and 0.5 nF, and -51.1 dBc with 10 Ohm and 1 nF.
+The drop moves the cascode's least saturation margin at slow_hot, 19.3 mV without the filter, to 17.4 mV with
+15 Ohm and 18.3 mV with 10 Ohm (`push`), which stays above the 16 mV of three sigma of the ncas error, so the
+lower resistor and the larger capacitor were taken. The filter also returns the core's 2.15 GHz current, and
+the peak-to-peak swing at the vdd pin fell from 61.8 to 40.0 mV in the same runs.
 
 ## Sequencer and co-simulation
 
