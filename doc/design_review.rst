@@ -294,4 +294,4 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
      - Settled, the spur read -39.54 dBc at slow_cold: M1's drain on vdd moved res's mean 1.7 mV.
      - serious
      - M1's drain fed through 10 Ohm and 0.75 nF.
-     - ``spur_settled``, slow_cold: -50.56 dBc (signoff sim).
+     - ``spur_settled`` reads -50.56 dBc at slow_cold (CI of b6974d0).

@@ -17,24 +17,23 @@ schematics, as in sign-off.
 
 ## Results
 
-The figures below come from one `make corners` run on the clean clone of commit 9081f31 on which the CI run
+The figures below come from one `make corners` run on the clean clone of commit b6974d0 on which the CI run
 that the README names was made (`build/corners/pvt/spec/values.csv`). Every figure meets its row. The core's
 margin is read with the start-up boost on, as amp_ok is low at the operating point.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_hot | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
 |---|---|---|---|---|---|---|---|---|
-| Core margin n (core_block) | at least 3.3 | 3.996 | 3.835 | 3.868 | 4.165 | 4.039 | 3.998 | 4.053 |
+| Core margin n (core_block) | at least 3.3 | 3.979 | 3.815 | 3.858 | 4.145 | 4.021 | 3.990 | 4.029 |
 | Reference loop gain (ref_loop) | at most -3 dB | -8.17 | -8.66 | -8.51 | -7.61 | -8.05 | -8.45 | -7.78 |
 | amp_ok threshold at res (det_threshold) | 120 to 200 mV | 156.2 | 171.6 | 145.0 | 151.5 | 163.1 | 158.7 | 151.7 |
-| Narrowest pulse under the shake (buf_shake) | at least 40 % | 49.50 | 42.06 | 41.71 | 48.30 | 49.32 | 41.87 | 48.62 |
-| Clock path per volt at the pin (chain_ripple) | at most 45 ps/V | 4.16 | 7.85 | 12.18 | 1.72 | 2.58 | 5.95 | 3.26 |
-| Peak rail impedance (rail_ac) | at most 10 Ohm | 3.70 | 3.58 | 3.58 | 3.95 | 3.97 | 3.96 | 3.54 |
+| Narrowest pulse under the shake (buf_shake) | at least 40 % | 49.50 | 42.08 | 41.86 | 48.30 | 49.33 | 41.83 | 48.62 |
+| Clock path per volt at the pin (chain_ripple) | at most 45 ps/V | 4.10 | 7.76 | 12.03 | 1.70 | 2.55 | 5.86 | 3.22 |
+| Peak rail impedance (rail_ac) | at most 10 Ohm | 2.81 | 2.78 | 2.78 | 2.88 | 2.89 | 2.89 | 2.76 |
 
 The clock path's figures come from benches that join the buffer and gate directly, without the estimated wire
-loads of the analog top. In the whole macro the clock path moves its edges more: at slow_cold the spur run's
-zero crossings of res move 0.36 ps at 50 MHz, the first stage's output 0.44 ps, clk_int 0.85 ps and clk_out
-1.48 ps (a copy of the CI's spur deck at slow_cold with its intermediate nodes saved), which is the spur's
--40.05 dBc.
+loads of the analog top, and drive res from a bench sine. In the whole macro the core also moves the mean of
+res with the supply, and the clock path turns that into duty modulation of clk_out. The rows `spur` and
+`spur_settled` hold the whole path (-51.13 and -50.56 dBc at slow_cold in the CI of commit b6974d0).
 
 The first run of the crossings, with the reference's extraction in the benches, failed its operating point at
 slow_cold_bcs in every bench, and in `rail_ac` at slow_cold. This configuration gives every node 1 TOhm to
