@@ -20,10 +20,10 @@ XC10 top vss cap_cmim w=58u l=58u $ 5.06 pF unit
 XC11 top vss cap_cmim w=58u l=58u $ 5.06 pF unit
 
 * filter the core's drain supply
-* M1's gate-drain capacitance and output conductance carry vdd onto res, so a 50 MHz ripple at the
-* pin moved the mean of res by 1.7 mV for 20 mV, and the buffer turned that into duty modulation.
-* The filter is not switched, because the core draws nothing in power-down, and its capacitor is
-* thick oxide, whose gate leakage the power-down current does not show.
+* M1's gate-drain capacitance and output conductance carry a supply ripple onto res, and the buffer
+* turns a moving mean at res into duty modulation of the clock, so M1's drain gets its own RC filter.
+* The filter has no header, because the core draws nothing in power-down, and its capacitor is thick
+* oxide, so it adds no gate leakage there.
 XRC vdd vddc vss rppd w=40u l=1.3u $ 10 Ohm, 16 mV at the core's 1.6 mA
 XCC vss vddc vss vss sg13_hv_nmos w=100u l=10u ng=10 m=180 ad={100u*0.19u} as={100u*0.21u} pd={100u+10*0.38u} ps={100u+10*0.38u} $ 0.75 nF, corner near 21 MHz
 .ends
