@@ -383,10 +383,10 @@ current's 3.04 mA target does not hold. Read once the core had settled, the row 
 800 to 1000 ns after a 0.38 V kick, with the ripple on from the start, `spur_settled` gave -39.54 dBc at
 slow_cold against -40 (signoff sim, outside CI), where `spur` read -40.05 dBc from its searched start. For
 20 mV of 50 MHz at the pin, the mean of res over each carrier period moved 1.7 mV, which moved the rising and
-falling crossings of res about 0.36 ps in opposite senses. The clock path carried this duty modulation to
-clk_out and grew it to 1.58 ps. Most of the growth is in the output driver, whose rising edge into 50 fF
-reaches only about 0.99 V of the 1.02 V on vddf at slow_cold, so each edge starts from where the pulse before
-it left the node. In copies of the deck at slow_cold, M1's drain on an ideal source of its own took the 50 MHz
+falling crossings of res about 0.36 ps in opposite senses. The clock path grew this duty modulation to
+0.88 ps at clk_int and 1.58 ps at clk_out. The output driver adds the largest single share, about 0.48 ps,
+because its rising edge into 50 fF reaches only about 0.99 V of the 1.02 V on vddf at slow_cold, so each edge
+starts from where the pulse before it left the node. In copies of the deck at slow_cold, M1's drain on an ideal source of its own took the 50 MHz
 on the mean of res from 1.69 to 0.23 mV, while the reference on such a source left it at 1.70 mV, so the path
 was M1's drain, through its gate-drain capacitance and output conductance.
 
