@@ -125,19 +125,26 @@ def push():
     print(f"amp_slope_worst_pct = {max(slopes):.4f}")
 
 
+def clock_edges(wave, start, stop):
+    """Rising crossings of clk_out through half its own local supply, between start and stop."""
+    time = wave["time"]
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasureError(f"the waveform does not cover {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
+    rail = float(np.mean(wave["v(xana.vddf)"][window]))
+    return crossings(time[window], wave["v(clk_out)"][window], rail / 2)
+
+
 def spur_figures(name, stated, window):
     """Amplitude, its drift and the phase sidebands of clk_out's rising edges at 50 MHz over a window."""
     wave = read_wrdata(folder() / name, ["v(res)", "v(clk_out)", "v(xana.vddf)", "v(clk_ready)"])
     time = wave["time"]
     start_amplitude(time, wave["v(res)"], stated)
     start, stop = window
-    inside = (time >= start) & (time <= stop)
     slope, amplitude = amplitude_slope(time, wave["v(res)"], start, stop)
     print(f"amplitude_mv = {amplitude * 1e3:.1f}")
     print(f"amp_slope_pct = {slope:.3f}")
-    rail = float(np.mean(wave["v(xana.vddf)"][inside]))
-    edges = crossings(time[inside], wave["v(clk_out)"][inside], rail / 2)
-    upper, lower = phase_sidebands_dbc(edges, 50e6)
+    upper, lower = phase_sidebands_dbc(clock_edges(wave, start, stop), 50e6)
     print(f"spur_upper_dbc = {upper:.2f}")
     print(f"spur_lower_dbc = {lower:.2f}")
     print(f"spur_dbc = {max(upper, lower):.2f}")

@@ -212,16 +212,6 @@ def push_point(folder, point):
     return figures[f"push_point_{point}"], frequency
 
 
-def clock_edges(wave, start, stop):
-    """Rising crossings of clk_out through half its own local supply, between start and stop."""
-    time = wave["time"]
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 10:
-        raise MeasureError(f"the waveform does not cover {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
-    rail = float(np.mean(wave["v(xana.vddf)"][window]))
-    return crossings(time[window], wave["v(clk_out)"][window], rail / 2)
-
-
 def sideband_sweep(edges, offsets):
     """Upper and lower phase sidebands of a clock's edges at each offset, in dBc."""
     pairs = np.array([phase_sidebands_dbc(edges, offset) for offset in offsets])
@@ -603,7 +593,7 @@ class Builder:
         for label, bench, corner, (start, stop) in runs:
             try:
                 wave = read_wrdata(self.spec / bench / corner / f"{bench}.txt", WAVE_NAMES)
-                edges = clock_edges(wave, start, stop)
+                edges = post.clock_edges(wave, start, stop)
                 upper, lower = sideband_sweep(edges, SPUR_SWEEP_HZ)
                 at_upper, at_lower = phase_sidebands_dbc(edges, SPUR_OFFSET_HZ)
                 _, raw_upper, raw_lower = raw_sidebands_dbc(wave["time"], wave["v(clk_out)"], start, stop, SPUR_OFFSET_HZ)
