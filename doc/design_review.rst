@@ -228,8 +228,9 @@ the run. "Not run yet" means that the run exists as a bench or a rule but has no
    * - R4.4
      - No substrate tie within 20 um of M1's centre and no guard ring.
      - serious
-     - Belongs to the redrawing of the core and the comparator that follows.
-     - Not run yet.
+     - A ptap row between the core's cascode and M1 rows, joined to both side taps, keeps M1's N+ active within
+       6 um of a tie. The rings around the core and the comparator belong to the redrawing that follows.
+     - Not run yet: no tie-distance check of the project's own exists.
    * - R4.5
      - The detector's threshold row runs on an ideal current and leaves its window on the reference's own.
      - serious

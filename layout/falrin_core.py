@@ -100,13 +100,15 @@ def tap(x, y, length):
 
 # draw the devices
 WIDTH = 82.0
+GAP_TIE = 0.3 + ROWS["m1"][2] * 0.51 + 9.0  # M1's row and 4.5 um either side, between the side taps
 specs = [{"name": name, "pcell": "nmos",
           "params": {"w": f"{micron(w) * n:g}u", "l": l, "ng": str(n)}} for name, (w, l, n) in ROWS.items()]
 specs += [{"name": "cap", "pcell": "cmim", "params": {"w": CAP_UNIT, "l": CAP_UNIT}},
           {"name": "rbias", "pcell": "rhigh", "params": {"w": "0.5u", "l": "17u", "b": "0"}},
           {"name": "rdamp", "pcell": "rsil", "params": {"w": DAMPING[0], "l": DAMPING[1]}},
           {"name": f"ptap_{WIDTH:g}", "pcell": "ptap1", "params": {"w": f"{WIDTH:g}u", "l": "1u"}},
-          {"name": "ptap_side", "pcell": "ptap1", "params": {"w": "1u", "l": "15u"}}]
+          {"name": "ptap_side", "pcell": "ptap1", "params": {"w": "1u", "l": "15u"}},
+          {"name": "ptap_gap", "pcell": "ptap1", "params": {"w": f"{GAP_TIE:g}u", "l": "0.6u"}}]
 output = sys.argv[1] if len(sys.argv) > 1 else os.path.join(draw.ROOT, "build", "gds", "falrin_core.gds")
 folder = os.path.join(os.path.dirname(os.path.abspath(output)), "falrin_core_devices")
 library = {name: clean(cell) for name, cell in draw.devices(specs, folder).items()}
@@ -160,6 +162,13 @@ for x in side_taps:
     draw.rect(top, "Metal4", x + 0.2, tail_y + 0.5, x + 0.8, cascode_y + 4.0)
     stack("Metal2", "Metal4", x + 0.2, tail_y + 0.5, x + 0.8, tail_y + 4.2)
 
+# run a substrate tie across the gap between the cascode and M1 rows, joined to both side taps,
+# so that every part of M1's row lies within 6 um of a tie (LU.b: 20 um); it sits 0.7 um from
+# the gate poly on either side
+tie_y = cascode_gate[3] + 0.86
+top.add(gdstk.Reference(library["ptap_gap"], (side_taps[0] + 1.0, tie_y)))
+draw.rect(top, "Metal1", side_taps[0] + 0.08, tie_y + 0.05, side_taps[1] + 0.92, tie_y + 0.55)
+
 # join the tail bar to the cascode's sources on Metal3, clear of the diode strip
 for x0 in [cascode_x + 1.0 + 8.0 * k for k in (0, 1, 2)] + [cascode_x + 28.0 + 8.0 * k for k in (0, 1, 2)]:
     stack("Metal2", "Metal3", x0, tail_bar_y[0], x0 + 3.0, tail_bar_y[1])
@@ -167,7 +176,8 @@ for x0 in [cascode_x + 1.0 + 8.0 * k for k in (0, 1, 2)] + [cascode_x + 28.0 + 8
     stack("Metal2", "Metal3", x0, cascode_y + 0.3, x0 + 3.0, cascode_y + 2.2)
 draw.rect(top, "Metal3", tail_centres[1], tail_bar_y[0] + 0.5, left_end, tail_bar_y[1] - 0.5)
 draw.rect(top, "Metal3", right_end, tail_bar_y[0] + 0.5, tail_centres[-2], tail_bar_y[1] - 0.5)
-for x0 in (tail_centres[1] - 0.3, tail_centres[-2] - 2.7):
+# the left one starts 0.33 um clear of the vss strip on Metal3 (M3.e: 0.24 um beside wide lines)
+for x0 in (tail_centres[1] - 0.2, tail_centres[-2] - 2.7):
     stack("Metal2", "Metal3", x0, tail_bar_y[0], x0 + 3.0, tail_bar_y[1])
 
 # join the cascode's drains to M1's sources with wide Metal3 straps

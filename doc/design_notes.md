@@ -256,6 +256,13 @@ four corners and 145.0 to 171.6 mV without it (det_threshold, outside CI).
 **The kit's MOS PCells draw no gate contact.** Each layout script adds a poly head with a contact above every
 gate. A first version put the contact in the channel, and the extraction showed every gate on its own net.
 
+**The kit's deck reads Mn.e and LU.b more loosely than their text.** Its LU.b keeps every N+ Activ polygon that
+touches the sized tie region, so one part of a wide row may lie far beyond 20 um of a tie, and its Mn.e does not
+flag a 0.23 um gap between two Metal3 lines wider than 0.39 um. The core is drawn to the rules' text: the left
+strap of the tail bar stands 0.33 um from the vss strip on Metal3, and a ptap row between the cascode and M1
+rows, joined to both side taps, keeps every part of the core's N+ Activ within 11 um of a tie (M1's row within
+6 um).
+
 **PMOS units at a 2.2 um pitch broke the pSD spacing rule.** Each PMOS row of the reference gets one merged pSD.
 
 **The reference's wiring first read 677 fF,** mostly coupling between 55 um parallel Metal2 tracks. A wider
