@@ -51,12 +51,12 @@ one gdstk script a block places and wires them.
 
 ## Results
 
-The figures below come from `signoff run` inside `.ci/run` on a fresh clone of commit b6974d0, with the core
+The figures below come from `signoff run` inside `.ci/run` on a fresh clone of commit 9aa3962, with the core
 and the reference simulated from Magic's C-only extraction with their fingers merged, the detector from its
 C-only extraction, and the other blocks from their schematics. signoff labels such a mixed run "on the
 schematic". That run ended SIGNOFF OPEN for `signoff/falrin.toml` (47 of 50 rows met, the three misses
 listed as out of reach), with the planted faults all caught, and SIGNOFF PASS for the three drawn blocks, and
-took 2,526 s of wall time on 8 cores. CI leaves the whole
+took 2,930 s of wall time on 8 cores. CI leaves the whole
 table in `build/signoff/falrin/spec/table.md`, and rows not met are listed with their reason in
 `signoff/pending`. The table is written by `scripts/datasheet.py` from that run, as is `doc/datasheet.md`.
 
@@ -67,52 +67,52 @@ table in `build/signoff/falrin/spec/table.md`, and rows not met are listed with 
 | Clock delivered in the resonator's inductive band (`function`, wake) | 2115.8 to 2173.1 MHz | 2151.8 | fast_hot | schematic | met |
 | Wake-up from a 10 mV resonator amplitude to clk_ready, transistors (`wake_10mv`, wake) | at most 400 ns | 213.7 | slow_hot | schematic | met |
 | Wake-up from a 10 mV resonator amplitude to clk_ready, mismatch (`wake_10mv_mismatch`, wake) | at most 400 ns | 206.3 | typ sample 4 | schematic | met |
-| Wake-up from power-down release to clk_ready, model (`wake_model`, model) | at most 5 us | 1.274 | slow_cold | model | met |
-| Wake-up from power-down release to clk_ready, model (stretch) (`wake_model_stretch`, model) | at most 3 us | 1.274 | slow_cold | model | met, stretch |
-| Model against transistors on the 10 mV-start wake-up (`model_agreement`, agreement) | at most 20 % | 2.330 | fast_hot | model | met |
+| Wake-up from power-down release to clk_ready, model (`wake_model`, model) | at most 5 us | 1.275 | slow_cold | model | met |
+| Wake-up from power-down release to clk_ready, model (stretch) (`wake_model_stretch`, model) | at most 3 us | 1.275 | slow_cold | model | met, stretch |
+| Model against transistors on the 10 mV-start wake-up (`model_agreement`, agreement) | at most 20 % | 2.370 | fast_hot | model | met |
 | Duty cycle into 50 fF (`duty`, wake) | 45 to 55 % | 48.00 | slow_hot | schematic | met |
 | Duty cycle into 50 fF, mismatch (`duty_mismatch`, wake) | 45 to 55 % | 48.25 | typ sample 4 | schematic | met |
 | Narrowest output pulse at wake-up (`pulse_wake`, wake) | at least 40 % of period | 44.46 | slow_hot | schematic | met |
 | Narrowest output pulse at wake-up, mismatch (`pulse_wake_mismatch`, wake) | at least 40 % of period | 47.80 | typ sample 4 | schematic | met |
 | Narrowest output pulse at power-down (`pulse_powerdown`, powerdown) | at least 40 % of period | 45.54 | slow_hot | schematic | met |
-| Supply pushing over 1.08 to 1.32 V, untrimmed (`pushing`, push) | at most 150 ppm/V | 80.06 | fast_hot | schematic | met |
-| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, buffer from schematic (`spur`, spur) | at most -40 dBc | -51.13 | slow_cold | schematic | met |
+| Supply pushing over 1.08 to 1.32 V, untrimmed (`pushing`, push) | at most 150 ppm/V | 80.05 | fast_hot | schematic | met |
+| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, buffer from schematic (`spur`, spur) | at most -40 dBc | -51.16 | slow_cold | schematic | met |
 | Supply current running (`current_running`, current) | at most 3.2 mA | 3.031 | typ | schematic | met |
 | Power-down current at fast and 85 C (`current_powerdown`, pd_current) | at most 2 uA | 1.451 | fast_hot | schematic | met |
 | Reference start-up after power-down release or supply ramp (`ref_startup`, ref_startup) | at most 2000 ns | 77.37 | slow_hot | schematic | met |
 | Reference loop gain, largest over frequency (`ref_stability`, ref_loop) | at most -3 dB | -7.243 | fast_hot | schematic | met |
 | Squaring buffer bias loop phase margin (`buffer_stability`, buf_loop) | at least 45 deg | 95.07 | slow_cold | schematic | met |
-| Core amplitude with the motional branch removed (`core_modes`, core_modes) | at most 5 mV | 0.0008919 | fast_hot | schematic | met |
+| Core amplitude with the motional branch removed (`core_modes`, core_modes) | at most 5 mV | 0.0008769 | fast_hot | schematic | met |
 | Phase noise at 1 MHz, estimate from .noise and Leeson's relation (`phase_noise`, model) | at most -125 dBc/Hz | -146.9 | fast_hot | model | met, stretch |
 | Sequencer self-checking bench failures (`logic_bench`, logic) | at most 0 count | 0 | typ | configured | met |
 | Sequencer outputs unknown after reset, Icarus (`logic_reset`, logic) | at most 0 count | 0 | typ | configured | met |
 | Sequencer setup slack, slow and fast with 5% derate (`flow_setup`, flow) | at least 0 ns | 0.052 | typ | configured | met |
 | Sequencer hold slack, slow and fast with 5% derate (`flow_hold`, flow) | at least 0 ns | 0.053 | typ | configured | met |
 | Sequencer routing violations (`flow_routing`, flow) | at most 0 count | 0 | typ | configured | met |
-| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, read 800 to 1000 ns after a 0.38 V kick with the ripple on from the start, so the core has settled (`spur_settled`, spur_settled) | at most -40 dBc | -50.56 | slow_cold | schematic | met |
+| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, read 800 to 1000 ns after a 0.38 V kick with the ripple on from the start, so the core has settled (`spur_settled`, spur_settled) | at most -40 dBc | -50.53 | slow_cold | schematic | met |
 | Passive resonator frequency after the trapezoidal correction, against its analytic value, at 1.08, 1.2 and 1.32 V (`resonator_frequency`, resonator_check) | at most 2 ppm | 0.242 | typ | schematic | met |
 | Passive resonator Q against 1000 (`resonator_q`, resonator_check) | at most 2 % | 1.943 | typ | schematic | met |
 | Kicked start amplitude against the stated start (`resonator_kick`, resonator_check) | at most 2 % | 0.123 | typ | schematic | met |
-| Start-up margin n from the AC negative resistance at res with all loads (`core_margin`, core_modes) | at least 3.3 | 3.788 | slow_hot | schematic | met |
-| Least resistance of the C0, bump and core loop where its reactance crosses zero, 1 to 50 GHz (`core_loop_resistance`, core_modes) | at least 0 Ohm | 0.07201 | fast_hot | schematic | met |
-| Least saturation margin of M1 and both tail devices over a cycle, 1.08 to 1.32 V (`core_saturation`, push) | at least 0 mV | 18.25 | slow_hot | schematic | met |
-| Steady amplitude at res against vdd (`core_amplitude_slope`, push) | at most 0.05 V/V | 0.08822 | fast_hot | schematic | missed, pending |
-| Amplitude drift over the pushing bench's measuring window (`push_settling`, push) | at most 0.1 % per 100 ns | 0.0867 | typ | schematic | met |
+| Start-up margin n from the AC negative resistance at res with all loads (`core_margin`, core_modes) | at least 3.3 | 3.787 | slow_hot | schematic | met |
+| Least resistance of the C0, bump and core loop where its reactance crosses zero, 1 to 50 GHz (`core_loop_resistance`, core_modes) | at least 0 Ohm | 0.07213 | fast_hot | schematic | met |
+| Least saturation margin of M1 and both tail devices over a cycle, 1.08 to 1.32 V (`core_saturation`, push) | at least 0 mV | 17.88 | slow_hot | schematic | met |
+| Steady amplitude at res against vdd (`core_amplitude_slope`, push) | at most 0.05 V/V | 0.08836 | fast_hot | schematic | missed, pending |
+| Amplitude drift over the pushing bench's measuring window (`push_settling`, push) | at most 0.1 % per 100 ns | 0.0832 | typ | schematic | met |
 | Peak impedance at the vdd pin with the 0.2 Ohm and 0.5 nH feed, 0.1 to 20 GHz; without the damped decoupling it peaks near 1.4 kOhm (`rail_impedance`, rail_ac) | at most 10 Ohm | 2.879 | fast_hot | schematic | met |
 | Buffer duty at clk_int for 0.15 and 0.3 V at res, driven through the coupling MIM, the worse of the two (`first_stage_duty`, first_stage) | 45 to 55 % | 47.60 | slow_hot | schematic | met |
 | The prescaler divides clk_int cleanly by 4 at the amp_ok amplitude (`first_stage_divider`, first_stage) | at least 1 | 1.000 | typ | schematic | met |
 | First-stage edge delay against its own rail vddm, the worse of 0.15 and 0.3 V at res (0.4 ps for 20 mV) (`first_stage_pushing`, first_stage) | at most 20 ps/V | 51.83 | slow_cold | schematic | missed, pending |
 | Edge delay of the filtered-rail chain to clk_out against vddf (0.9 ps for 20 mV of vddf) (`chain_supply`, chain_psv) | at most 45 ps/V | 972.1 | slow_cold | schematic | missed, pending |
-| Narrowest output pulse of a whole wake-up from power-down release, resonator ringing at 10 mV (`pulse_release`, wake_release) | at least 40 % of period | 47.23 | slow_cold | schematic | met |
+| Narrowest output pulse of a whole wake-up from power-down release, resonator ringing at 10 mV (`pulse_release`, wake_release) | at least 40 % of period | 47.24 | slow_cold | schematic | met |
 | Narrowest output pulse around a 10 ns power-down pulse while running (`pulse_short_powerdown`, pd_pulse) | at least 40 % of period | 48.59 | typ | schematic | met |
 | Narrowest clk_out pulse over 200 cycles under the rail shake, res at 0.15 and 0.22 V through the coupling MIM (`buffer_shake_pulse`, buf_shake) | at least 40 % of period | 41.68 | slow_cold | schematic | met |
 | clk_out edge movement per volt of 50 MHz ripple at the vdd pin, through the filtered rails (0.9 ps for 20 mV) (`path_supply`, chain_ripple) | at most 45 ps/V | 11.76 | slow_cold | schematic | met |
-| Narrowest output pulse of the 10 mV wake-up with the sequencer launching clk_en 0.17 and 0.65 ns after clk_div (`pulse_wake_launch`, wake_launch) | at least 40 % of period | 46.86 | slow_cold c2q=0.65n | schematic | met |
+| Narrowest output pulse of the 10 mV wake-up with the sequencer launching clk_en 0.17 and 0.65 ns after clk_div (`pulse_wake_launch`, wake_launch) | at least 40 % of period | 46.87 | slow_cold c2q=0.65n | schematic | met |
 | Amplitude at res at which amp_ok rises, detector alone on a 10 uA unit; the buffer and prescaler are checked from 150 mV (first_stage) and the gate opens 64 cycles later at about 1.5 times the threshold, and growth from 10 mV to 200 mV takes 3 time constants, inside the 400 ns wake-up (`det_threshold`, det_threshold) | 120 to 200 mV | 145.0 | slow_cold | configured | met |
 | Amplitude at res at which amp_ok rises, mismatch (`det_threshold_mismatch`, det_threshold) | 120 to 200 mV | 126.0 | typ sample 6 | configured | met |
-| Largest amp_ok after pd rises 100 ns into the growth from 10 mV, while amp_ok is low (`det_pd_amp_ok`, det_pd_growth) | at most 100 mV | 29.15 | typ | schematic | met |
+| Largest amp_ok after pd rises 100 ns into the growth from 10 mV, while amp_ok is low (`det_pd_amp_ok`, det_pd_growth) | at most 100 mV | 29.16 | typ | schematic | met |
 | Falling edges of pd_a after it rises for a pd raised during the growth (`det_pd_a_bounce`, det_pd_growth) | at most 0 | 0 | typ | schematic | met |
-| Delay from opening the motional branch after clk_ready to clk_ready falling (about 20 periods) (`det_stop_ready`, det_stop) | at most 10 ns | 8.528 | slow_cold | schematic | met |
+| Delay from opening the motional branch after clk_ready to clk_ready falling (about 20 periods) (`det_stop_ready`, det_stop) | at most 10 ns | 8.536 | slow_cold | schematic | met |
 | Highest clk_out over the last 30 ns after the motional branch opens, so the output stops low (`det_stop_level`, det_stop) | at most 10 % of vddf | 3.918e-05 | slow_cold | schematic | met |
 | Largest amp_ok before the unit current settles on a 50 us supply ramp with pd low (`det_ramp_amp_ok`, det_ramp) | at most 100 mV | 47.23 | slow_cold | schematic | met |
 | DRC, LVS and extraction of falrin_core (`signoff/falrin_core.toml`) | pass | drc pass, lvs pass, pex pass | | layout | SIGNOFF PASS |
@@ -126,26 +126,27 @@ On a resonator ordered by the datasheet's rule, with its series resonance at 208
 runs at 2116.08 MHz (`make wake VDD=1.2 T=27 FS=2.08156e9`, run outside CI on an earlier commit, 34ca772).
 
 The running current is read on the whole macro, with the sequencer as its synthesised kit cells, once the
-filtered rails have settled: 3.030 mA at typ, of which the sequencer draws 26.9 uA, against the 3.04 mA that
+filtered rails have settled: 3.031 mA at typ, of which the sequencer draws 26.8 uA, against the 3.04 mA that
 leaves 5 % under the 3.2 mA limit. The core runs at 1.59 mA and carries about 50 % more while amp_ok is low.
 The spur is also read once the core has settled (`spur_settled`, 800 to 1000 ns after a 0.38 V kick, with the
-ripple on from the start): -50.56 dBc at slow_cold, where `spur` reads -51.13 dBc. Without its own supply
+ripple on from the start): -50.53 dBc at slow_cold, where `spur` reads -51.16 dBc. Without its own supply
 filter (10 Ohm and 0.75 nF in falrin_decap), the core's drain carried the ripple onto res, and the settled spur
 read -39.54 dBc at slow_cold. `core_modes`
-also prints the margin that the trim bank's top code will leave (0.7 pF and 2.1 Ohm more at res), 2.15 to
-2.28 with the boost and 1.77 to 1.97 without, against the 3.3 and 2.0 that the bank needs. The bank is listed
+also prints the margin that the trim bank's top code will leave (0.7 pF and 2.1 Ohm more at res), 2.14 to
+2.27 with the boost and 1.76 to 1.96 without, against the 3.3 and 2.0 that the bank needs. The bank is listed
 as not built in `signoff/pending`. The corners and crossings of the block benches and the detector's 50
 mismatch samples are in `doc/corners.md`.
 
-The CPU time that the benches of that run printed adds up to about 14,200 s: push 3,316 s (4 runs), wake
-2,238 s (16 runs), spur 1,428 s (4 runs with their settling decks), current 1,100 s (1 run), agreement 956 s,
-model 774 s, powerdown 638 s, and under 600 s for each other bench, among them spur_settled with 437 s (1 run).
-first_stage, chain_psv, buf_loop, logic and flow print no CPU time and are not in the sum. The run took
-2,526 s, against 2,411 s for the CI of commit 9081f31 and its 13,538 s of CPU, and so lies above the 30-minute
-aim. The current bench holds the sequencer's kit cells for 450 ns, because the filtered rails settle with a
-time constant of about 80 ns after clk_ready, where its co-simulated predecessor ran 200 ns for about 110 s.
-The planted fault of the reference's resistor, with the start-up boost, no longer stops the core, so its
-rerun of the model at four corners runs every deck (the faults took 417 s).
+The CPU time that the benches of the CI run of commit b6974d0 printed adds up to about 14,200 s: push 3,316 s
+(4 runs), wake 2,238 s (16 runs), spur 1,428 s (4 runs with their settling decks), current 1,100 s (1 run),
+agreement 956 s, model 774 s, powerdown 638 s, and under 600 s for each other bench, among them spur_settled
+with 437 s (1 run). first_stage, chain_psv, buf_loop, logic and flow print no CPU time and are not in the sum.
+The run took 2,526 s, against 2,411 s for the CI of commit 9081f31 and its 13,538 s of CPU, and so lies above
+the 30-minute aim, as does the 2,930 s of the CI run of commit 9aa3962. The current bench holds the
+sequencer's kit cells for 450 ns, because the filtered rails settle with a time constant of about 80 ns after
+clk_ready, where its co-simulated predecessor ran 200 ns for about 110 s. The planted fault of the reference's
+resistor, with the start-up boost, no longer stops the core, so its rerun of the model at four corners runs
+every deck (the faults took 417 s).
 
 ## Using it
 
@@ -164,7 +165,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | `make tables` | regenerates the gm/ID tables in `tables/` |
 | `make shake` | regenerates the seeded supply shake of the wake bench |
 
-`make model` fits the Python error and noise model at the four corners (`MODEL_ARGS` takes another resonator). `make datasheet` builds `doc/datasheet.md` and the results table above from the last `make signoff` and `make corners`; the committed datasheet comes from the CI run of commit b6974d0 and a `make corners` run on that same clone.
+`make model` fits the Python error and noise model at the four corners (`MODEL_ARGS` takes another resonator). `make datasheet` builds `doc/datasheet.md` and the results table above from the last `make signoff` and `make corners`; the committed datasheet comes from the CI run of commit 9aa3962 and a `make corners` run on that same clone.
 
 Python 3 with numpy, scipy and pytest runs the measurement code, and gdstk places the layout (`pip install -r requirements.txt`). KLayout, Magic and netgen must be on your PATH for the layout.
 

@@ -25,7 +25,7 @@ The analog top (`falrin_analog`) and the sequencer (`falrin_seq`) are joined by 
 
 ## Run
 
-Every figure on this page comes from the sign-off run in `build/signoff/falrin` (signoff 1.6c, verdict OPEN), unless its caption names another run. The page was generated at commit b6974d0, tree clean. The run's report.json records no date or commit, so the run must be taken to be of the commit above only if it was made from it.
+Every figure on this page comes from the sign-off run in `build/signoff/falrin` (signoff 1.6c, verdict OPEN), unless its caption names another run. The page was generated at commit 9aa3962, tree clean. The run's report.json records no date or commit, so the run must be taken to be of the commit above only if it was made from it.
 
 ## Results
 
@@ -37,66 +37,73 @@ Each row is held at the corners in its own columns. A corner marked n/a is one a
 | Clock delivered in the resonator's inductive band (`function`, wake) | 2115.8 to 2173.1 MHz | 2150.8 | 2149.9 | 2150.0 | 2151.8 | n/a | schematic | met |
 | Wake-up from a 10 mV resonator amplitude to clk_ready, transistors (`wake_10mv`, wake) | at most 400 ns | 188.6 | 213.7 | 190.9 | 189.7 | n/a | schematic | met |
 | Wake-up from a 10 mV resonator amplitude to clk_ready, mismatch (`wake_10mv_mismatch`, wake) | at most 400 ns | n/a | n/a | n/a | n/a | 206.3 (sample 4) | schematic | met |
-| Wake-up from power-down release to clk_ready, model (`wake_model`, model) | at most 5 us | 1.009 | 1.176 | 1.274 | 0.8042 | n/a | model | met |
-| Wake-up from power-down release to clk_ready, model (stretch) (`wake_model_stretch`, model) | at most 3 us | 1.009 | 1.176 | 1.274 | 0.8042 | n/a | model | met, stretch |
-| Model against transistors on the 10 mV-start wake-up (`model_agreement`, agreement) | at most 20 % | 0.26 | 1.880 | 0.38 | 2.330 | n/a | model | met |
+| Wake-up from power-down release to clk_ready, model (`wake_model`, model) | at most 5 us | 1.009 | 1.177 | 1.275 | 0.8043 | n/a | model | met |
+| Wake-up from power-down release to clk_ready, model (stretch) (`wake_model_stretch`, model) | at most 3 us | 1.009 | 1.177 | 1.275 | 0.8043 | n/a | model | met, stretch |
+| Model against transistors on the 10 mV-start wake-up (`model_agreement`, agreement) | at most 20 % | 0.25 | 1.850 | 0.35 | 2.370 | n/a | model | met |
 | Duty cycle into 50 fF (`duty`, wake) | 45 to 55 % | 49.68 | 48.00 | 50.66 | 51.30 | n/a | schematic | met |
 | Duty cycle into 50 fF, mismatch (`duty_mismatch`, wake) | 45 to 55 % | n/a | n/a | n/a | n/a | 48.25 (sample 4) | schematic | met |
-| Narrowest output pulse at wake-up (`pulse_wake`, wake) | at least 40 % of period | 49.32 | 44.46 | 46.89 | 48.54 | n/a | schematic | met |
+| Narrowest output pulse at wake-up (`pulse_wake`, wake) | at least 40 % of period | 49.32 | 44.46 | 46.89 | 48.55 | n/a | schematic | met |
 | Narrowest output pulse at wake-up, mismatch (`pulse_wake_mismatch`, wake) | at least 40 % of period | n/a | n/a | n/a | n/a | 47.80 (sample 4) | schematic | met |
-| Narrowest output pulse at power-down (`pulse_powerdown`, powerdown) | at least 40 % of period | 48.56 | 45.54 | 46.26 | 48.97 | n/a | schematic | met |
-| Supply pushing over 1.08 to 1.32 V, untrimmed (`pushing`, push) | at most 150 ppm/V | 64.20 | 71.86 | 53.36 | 80.06 | n/a | schematic | met |
-| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, buffer from schematic (`spur`, spur) | at most -40 dBc | -57.21 | -54.30 | -51.13 | -61.07 | n/a | schematic | met |
+| Narrowest output pulse at power-down (`pulse_powerdown`, powerdown) | at least 40 % of period | 48.56 | 45.54 | 46.27 | 48.96 | n/a | schematic | met |
+| Supply pushing over 1.08 to 1.32 V, untrimmed (`pushing`, push) | at most 150 ppm/V | 64.06 | 72.19 | 53.32 | 80.05 | n/a | schematic | met |
+| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, buffer from schematic (`spur`, spur) | at most -40 dBc | -57.66 | -54.20 | -51.16 | -61.53 | n/a | schematic | met |
 | Supply current running (`current_running`, current) | at most 3.2 mA | 3.031 | n/a | n/a | n/a | n/a | schematic | met |
 | Power-down current at fast and 85 C (`current_powerdown`, pd_current) | at most 2 uA | n/a | n/a | n/a | 1.451 | n/a | schematic | met |
 | Reference start-up after power-down release or supply ramp (`ref_startup`, ref_startup) | at most 2000 ns | 52.04 | 77.37 | 75.87 | 39.34 | n/a | schematic | met |
 | Reference loop gain, largest over frequency (`ref_stability`, ref_loop) | at most -3 dB | -7.757 | -8.072 | -8.033 | -7.243 | n/a | schematic | met |
 | Squaring buffer bias loop phase margin (`buffer_stability`, buf_loop) | at least 45 deg | 95.62 | 96.48 | 95.07 | 96.91 | n/a | schematic | met |
-| Core amplitude with the motional branch removed (`core_modes`, core_modes) | at most 5 mV | 0.0004533 | 0.0001982 | 0.0003098 | 0.0008919 | n/a | schematic | met |
+| Core amplitude with the motional branch removed (`core_modes`, core_modes) | at most 5 mV | 0.0004574 | 0.0001967 | 0.0003038 | 0.0008769 | n/a | schematic | met |
 | Phase noise at 1 MHz, estimate from .noise and Leeson's relation (`phase_noise`, model) | at most -125 dBc/Hz | -148.3 | -148.4 | -147.9 | -146.9 | n/a | model | met, stretch |
 | Sequencer self-checking bench failures (`logic_bench`, logic) | at most 0 count | 0 | n/a | n/a | n/a | n/a | configured | met |
 | Sequencer outputs unknown after reset, Icarus (`logic_reset`, logic) | at most 0 count | 0 | n/a | n/a | n/a | n/a | configured | met |
 | Sequencer setup slack, slow and fast with 5% derate (`flow_setup`, flow) | at least 0 ns | 0.052 | n/a | n/a | n/a | n/a | configured | met |
 | Sequencer hold slack, slow and fast with 5% derate (`flow_hold`, flow) | at least 0 ns | 0.053 | n/a | n/a | n/a | n/a | configured | met |
 | Sequencer routing violations (`flow_routing`, flow) | at most 0 count | 0 | n/a | n/a | n/a | n/a | configured | met |
-| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, read 800 to 1000 ns after a 0.38 V kick with the ripple on from the start, so the core has settled (`spur_settled`, spur_settled) | at most -40 dBc | n/a | n/a | -50.56 | n/a | n/a | schematic | met |
+| Spur at 50 MHz offset for 20 mV at 50 MHz on VDD, read 800 to 1000 ns after a 0.38 V kick with the ripple on from the start, so the core has settled (`spur_settled`, spur_settled) | at most -40 dBc | n/a | n/a | -50.53 | n/a | n/a | schematic | met |
 | Passive resonator frequency after the trapezoidal correction, against its analytic value, at 1.08, 1.2 and 1.32 V (`resonator_frequency`, resonator_check) | at most 2 ppm | 0.242 | 0.242 | 0.242 | 0.242 | n/a | schematic | met |
 | Passive resonator Q against 1000 (`resonator_q`, resonator_check) | at most 2 % | 1.943 | 1.943 | 1.943 | 1.943 | n/a | schematic | met |
 | Kicked start amplitude against the stated start (`resonator_kick`, resonator_check) | at most 2 % | 0.123 | 0.123 | 0.123 | 0.123 | n/a | schematic | met |
-| Start-up margin n from the AC negative resistance at res with all loads (`core_margin`, core_modes) | at least 3.3 | 3.961 | 3.788 | 3.829 | 4.133 | n/a | schematic | met |
-| Least resistance of the C0, bump and core loop where its reactance crosses zero, 1 to 50 GHz (`core_loop_resistance`, core_modes) | at least 0 Ohm | 0.1093 | 0.1879 | 0.1261 | 0.07201 | n/a | schematic | met |
-| Least saturation margin of M1 and both tail devices over a cycle, 1.08 to 1.32 V (`core_saturation`, push) | at least 0 mV | 47.09 | 18.25 | 23.04 | 76.09 | n/a | schematic | met |
-| Steady amplitude at res against vdd (`core_amplitude_slope`, push) | at most 0.05 V/V | 0.07336 | 0.08407 | 0.06708 | 0.08822 | n/a | schematic | missed, pending |
-| Amplitude drift over the pushing bench's measuring window (`push_settling`, push) | at most 0.1 % per 100 ns | 0.0867 | 0.0543 | 0.0676 | 0.0359 | n/a | schematic | met |
+| Start-up margin n from the AC negative resistance at res with all loads (`core_margin`, core_modes) | at least 3.3 | 3.960 | 3.787 | 3.829 | 4.132 | n/a | schematic | met |
+| Least resistance of the C0, bump and core loop where its reactance crosses zero, 1 to 50 GHz (`core_loop_resistance`, core_modes) | at least 0 Ohm | 0.1094 | 0.188 | 0.1262 | 0.07213 | n/a | schematic | met |
+| Least saturation margin of M1 and both tail devices over a cycle, 1.08 to 1.32 V (`core_saturation`, push) | at least 0 mV | 47.45 | 17.88 | 23.33 | 75.62 | n/a | schematic | met |
+| Steady amplitude at res against vdd (`core_amplitude_slope`, push) | at most 0.05 V/V | 0.07334 | 0.08407 | 0.06712 | 0.08836 | n/a | schematic | missed, pending |
+| Amplitude drift over the pushing bench's measuring window (`push_settling`, push) | at most 0.1 % per 100 ns | 0.0832 | 0.0547 | 0.0668 | 0.0367 | n/a | schematic | met |
 | Peak impedance at the vdd pin with the 0.2 Ohm and 0.5 nH feed, 0.1 to 20 GHz; without the damped decoupling it peaks near 1.4 kOhm (`rail_impedance`, rail_ac) | at most 10 Ohm | 2.809 | 2.784 | 2.778 | 2.879 | n/a | schematic | met |
 | Buffer duty at clk_int for 0.15 and 0.3 V at res, driven through the coupling MIM, the worse of the two (`first_stage_duty`, first_stage) | 45 to 55 % | 49.46 | 47.60 | 48.53 | 50.95 | n/a | schematic | met |
 | The prescaler divides clk_int cleanly by 4 at the amp_ok amplitude (`first_stage_divider`, first_stage) | at least 1 | 1.000 | 1.000 | 1.000 | 1.000 | n/a | schematic | met |
 | First-stage edge delay against its own rail vddm, the worse of 0.15 and 0.3 V at res (0.4 ps for 20 mV) (`first_stage_pushing`, first_stage) | at most 20 ps/V | 16.88 | 40.65 | 51.83 | 14.05 | n/a | schematic | missed, pending |
 | Edge delay of the filtered-rail chain to clk_out against vddf (0.9 ps for 20 mV of vddf) (`chain_supply`, chain_psv) | at most 45 ps/V | 443.0 | 837.4 | 972.1 | 211.4 | n/a | schematic | missed, pending |
-| Narrowest output pulse of a whole wake-up from power-down release, resonator ringing at 10 mV (`pulse_release`, wake_release) | at least 40 % of period | 48.69 | n/a | 47.23 | n/a | n/a | schematic | met |
+| Narrowest output pulse of a whole wake-up from power-down release, resonator ringing at 10 mV (`pulse_release`, wake_release) | at least 40 % of period | 48.69 | n/a | 47.24 | n/a | n/a | schematic | met |
 | Narrowest output pulse around a 10 ns power-down pulse while running (`pulse_short_powerdown`, pd_pulse) | at least 40 % of period | 48.59 | n/a | n/a | n/a | n/a | schematic | met |
 | Narrowest clk_out pulse over 200 cycles under the rail shake, res at 0.15 and 0.22 V through the coupling MIM (`buffer_shake_pulse`, buf_shake) | at least 40 % of period | 49.49 | 42.08 | 41.68 | 48.31 | n/a | schematic | met |
 | clk_out edge movement per volt of 50 MHz ripple at the vdd pin, through the filtered rails (0.9 ps for 20 mV) (`path_supply`, chain_ripple) | at most 45 ps/V | 4.200 | 7.730 | 11.76 | 1.800 | n/a | schematic | met |
-| Narrowest output pulse of the 10 mV wake-up with the sequencer launching clk_en 0.17 and 0.65 ns after clk_div (`pulse_wake_launch`, wake_launch) | at least 40 % of period | n/a | n/a | 46.86 to 46.88 | 48.54 | n/a | schematic | met |
+| Narrowest output pulse of the 10 mV wake-up with the sequencer launching clk_en 0.17 and 0.65 ns after clk_div (`pulse_wake_launch`, wake_launch) | at least 40 % of period | n/a | n/a | 46.87 to 46.89 | 48.55 | n/a | schematic | met |
 | Amplitude at res at which amp_ok rises, detector alone on a 10 uA unit; the buffer and prescaler are checked from 150 mV (first_stage) and the gate opens 64 cycles later at about 1.5 times the threshold, and growth from 10 mV to 200 mV takes 3 time constants, inside the 400 ns wake-up (`det_threshold`, det_threshold) | 120 to 200 mV | 156.0 | 171.6 | 145.0 | 151.3 | n/a | configured | met |
 | Amplitude at res at which amp_ok rises, mismatch (`det_threshold_mismatch`, det_threshold) | 120 to 200 mV | n/a | n/a | n/a | n/a | 126.0 (sample 6) | configured | met |
-| Largest amp_ok after pd rises 100 ns into the growth from 10 mV, while amp_ok is low (`det_pd_amp_ok`, det_pd_growth) | at most 100 mV | 29.15 | n/a | 22.50 | n/a | n/a | schematic | met |
+| Largest amp_ok after pd rises 100 ns into the growth from 10 mV, while amp_ok is low (`det_pd_amp_ok`, det_pd_growth) | at most 100 mV | 29.16 | n/a | 22.50 | n/a | n/a | schematic | met |
 | Falling edges of pd_a after it rises for a pd raised during the growth (`det_pd_a_bounce`, det_pd_growth) | at most 0 | 0 | n/a | 0 | n/a | n/a | schematic | met |
-| Delay from opening the motional branch after clk_ready to clk_ready falling (about 20 periods) (`det_stop_ready`, det_stop) | at most 10 ns | 6.449 | n/a | 8.528 | n/a | n/a | schematic | met |
-| Highest clk_out over the last 30 ns after the motional branch opens, so the output stops low (`det_stop_level`, det_stop) | at most 10 % of vddf | 3.664e-05 | n/a | 3.918e-05 | n/a | n/a | schematic | met |
+| Delay from opening the motional branch after clk_ready to clk_ready falling (about 20 periods) (`det_stop_ready`, det_stop) | at most 10 ns | 6.449 | n/a | 8.536 | n/a | n/a | schematic | met |
+| Highest clk_out over the last 30 ns after the motional branch opens, so the output stops low (`det_stop_level`, det_stop) | at most 10 % of vddf | 3.676e-05 | n/a | 3.918e-05 | n/a | n/a | schematic | met |
 | Largest amp_ok before the unit current settles on a 50 us supply ramp with pd low (`det_ramp_amp_ok`, det_ramp) | at most 100 mV | n/a | n/a | 47.23 | 24.46 | n/a | schematic | met |
 
 Rows on the open list, with the reason given there:
 
-- `core_amplitude_slope`: 0.089 V/V at fast_hot, 0.084 V/V at slow_hot and 0.067 V/V at slow_cold against 0.05 (push, extraction of the core, CI of commit 9081f31; 0.109 V/V at slow_hot in the CI of commit 34ca772): the core's current follows the unit current, whose 1.25 % rise over 1.08 to 1.32 V the bias shaping at cold turns into about 3.3 % in icore; the supply pushing that the slope feeds holds at 55 to 82 ppm/V against 150; three attempts recorded in doc/attempts/ and the row's out_of_reach (the first cut 0.055 V/V, a two-unit cascode-bias sink, a longer unit cascode that raised icore's rise); open, out of reach
-- `first_stage_pushing`: 51.8 ps/V at slow_cold of its own rail vddm against 20 (first_stage, CI of commit 9081f31; 51.6 ps/V in the CI of commit 34ca772): the first stage moved from vdd onto the filtered rail vddm, whose first RC section takes about 21 dB off a 50 MHz ripple, so it moves about 4.6 ps/V referred to the pin; the whole path referred to the pin is held by path_supply (11.9 ps/V at slow_cold, CI of commit 9081f31); the first cut read 30.3 ps/V on vdd; third attempt: the stage at 320 uA read 48.6 ps/V at slow_cold (first_stage on a copy of the buffer), against 54.2 ps/V for the 240 uA stage with the new prescaler as its load, and was not taken because current_running had about 80 uA left (17 uA in the CI of commit 34ca772); open, out of reach, three attempts recorded in doc/attempts/ and the row's out_of_reach
-- `chain_supply`: 972 ps/V at slow_cold of vddf against 45 (chain_psv, CI of commit 9081f31; 945 ps/V in the CI of commit 34ca772): one inverter alone moves about 65 ps/V at typ, so no chain of CMOS gain stages can close this row; the spur is closed instead by a second filter section on vddf and held by the rows spur and path_supply; three attempts recorded in doc/attempts/ and the row's out_of_reach (the first cut 980 ps/V, the second filter section, a three-stage chain that found no operating point); open, out of reach
+- `core_amplitude_slope`: 0.088 V/V at fast_hot, 0.084 V/V at slow_hot and 0.067 V/V at slow_cold against 0.05 (push, extraction of the core, CI of commit b6974d0): the core's current follows the unit current, whose 1.25 % rise over 1.08 to 1.32 V the bias shaping at cold turns into about 3.3 % in icore; the supply pushing that the slope feeds holds at 55 to 82 ppm/V against 150; three attempts recorded in doc/attempts/ and the row's out_of_reach (the first cut 0.055 V/V, a two-unit cascode-bias sink, a longer unit cascode that raised icore's rise); open, out of reach
+- `first_stage_pushing`: 51.8 ps/V at slow_cold of its own rail vddm against 20 (first_stage, CI of commit b6974d0): the first stage moved from vdd onto the filtered rail vddm, whose first RC section takes about 21 dB off a 50 MHz ripple, so it moves about 4.6 ps/V referred to the pin; the whole path referred to the pin is held by path_supply (11.8 ps/V at slow_cold, CI of commit b6974d0); the first cut read 30.3 ps/V on vdd; third attempt: the stage at 320 uA read 48.6 ps/V at slow_cold (first_stage on a copy of the buffer), against 54.2 ps/V for the 240 uA stage with the new prescaler as its load, and was not taken because current_running had about 80 uA left (17 uA in the CI of commit 34ca772); open, out of reach, three attempts recorded in doc/attempts/ and the row's out_of_reach
+- `chain_supply`: 972 ps/V at slow_cold of vddf against 45 (chain_psv, CI of commit b6974d0): one inverter alone moves about 65 ps/V at typ, so no chain of CMOS gain stages can close this row; the spur is closed instead by a second filter section on vddf and held by the rows spur and path_supply; three attempts recorded in doc/attempts/ and the row's out_of_reach (the first cut 980 ps/V, the second filter section, a three-stage chain that found no operating point); open, out of reach
 
 Other open items:
 
-- `frequency_target`: unmet: the clock runs at 2150.8 MHz at typical (wake, typ, CI of commit 9081f31), 1.65 % above the 2115.8 MHz that the product is meant to deliver; the oscillation sits at fs sqrt(1 + Cm / (C0 + CL)) above the series resonance for any finite load; three attempts recorded in doc/attempts/ (the core as built, 1 and 3 pF more at res, which left n at 1.72 and 0.58 while the clock fell only to 2140.8 and 2131.0 MHz, and a resonator ordered by the datasheet's rule at 2081.56 MHz, on which the clock ran at 2116.08 MHz); open, out of reach on the specification's resonator
-- `falrin_trim`: not built: the trimmable capacitor bank at res comes next. core_modes prints the margins that its top code will leave, with 0.7 pF and 2.1 Ohm more at res (CI of commit 9081f31): with the start-up boost on 2.15 (slow_hot) to 2.28 (fast_hot) against the 3.3 that the bank needs, and with it off 1.77 (slow_hot) to 1.97 (fast_hot) against 2.0. Tail current alone cannot close the first: doubling it took n at that load only to 2.25 to 2.51 with the tail device out of saturation at slow_hot (doc/design_notes.md, section Start-up boost and running current), so the bank's work must also give the core more margin per unit of load at res
+- `frequency_target`: unmet: the clock runs at 2150.8 MHz at typical (wake, typ, CI of commit b6974d0), 1.65 % above the 2115.8 MHz that the product is meant to deliver; the oscillation sits at fs sqrt(1 + Cm / (C0 + CL)) above the series resonance for any finite load; three attempts recorded in doc/attempts/ (the core as built, 1 and 3 pF more at res, which left n at 1.72 and 0.58 while the clock fell only to 2140.8 and 2131.0 MHz, and a resonator ordered by the datasheet's rule at 2081.56 MHz, on which the clock ran at 2116.08 MHz); open, out of reach on the specification's resonator
+- `falrin_trim`: not built: the trimmable capacitor bank at res comes next. core_modes prints the margins that its top code will leave, with 0.7 pF and 2.1 Ohm more at res (CI of commit b6974d0): with the start-up boost on 2.14 (slow_hot) to 2.27 (fast_hot) against the 3.3 that the bank needs, and with it off 1.76 (slow_hot) to 1.96 (fast_hot) against 2.0. Tail current alone cannot close the first: doubling it took n at that load only to 2.25 to 2.51 with the tail device out of saturation at slow_hot (doc/design_notes.md, section Start-up boost and running current), so the bank's work must also give the core more margin per unit of load at res
 - `ideal_bench_sources`: open: four benches of rows still feed an ideal source or filter between the macro's blocks, which the specification forbids: det_threshold runs the detector on ideal 10 uA units in place of falrin_ref, first_stage and chain_psv bias the buffer from one unit diode and an ideal 10 uA source, and buf_loop feeds ideal units with an ideal filter in place of falrin_pd; buf_shake and chain_ripple drive the gate's amp_ok from a bench source through 1 kOhm. Moving them onto falrin_ref and falrin_pd is the detector and buffer work that follows
+- `core_rc_margin`: not built: the core's margin on its RC extraction at every corner (design review R4.2 and R4.13); the review's RC extraction of the first drawing read n = 1.71 at slow_cold against 3.43 on the C-only one, because C1, C2 and res reach M1 through several ohms of vias and straps, and the core has not been redrawn since; the redrawing and the row that holds it belong to the work that follows
+- `core_current_density`: not built: the review found the core's vss return at about 0.62 mA a Via1 cut and 1.24 mA/um of Metal1 with a 1.8 mA tail, against the kit's 0.4 mA and 1 mA/um (design review R4.3); the printed table of each high-current path comes with the core's redrawing
+- `substrate_ties`: not built: neither the core nor the comparator has a closed ptap ring, and no tie-distance check of the project's own reads the drawn blocks (design review R4.4); the kit's latch-up deck checks whole polygons, so it cannot stand in; in the core a ptap row between the cascode and M1 rows, joined to both side taps, keeps every part of M1's N+ active within 6 um of a tie; the rings and the check come with the redrawing
+- `detector_threshold_tracking`: open: det_threshold holds the detector on an ideal 10 uA unit, and on the reference's own unit current the model's detector deck put the rising threshold at 207.0 mV at fast_hot, above the 120 to 200 mV window (make model on a clean clone of commit df30b72; design review R4.5); making the threshold track the corners less belongs to the detector work that follows
+- `buffer_lowest_threshold`: open: the buffer is held from 0.15 V at res, while the review put a detector at -2 sigma on the reference's own current at about 114 mV at slow_cold (design review R4.6); squaring from the lowest threshold, on falrin_ref and falrin_pd, belongs to the detector and buffer work that follows
+- `layout_fixed_placement`: open: layout/falrin_det.py still places and routes with a small placer and router of its own, and layout/falrin_ref.py with its band router, where the review asked for fixed placements, and the review found the detector's pins inside the block (design review R4.9); belongs to the layout work that follows
+- `detector_hysteresis`: not built: amp_ok falls at the threshold at which it rises, so a steady amplitude at the trim bank's top code or on a resonator aged to Q 700 near 120 to 140 mV at slow_cold would keep clk_ready low (design review R4.14); belongs to the detector work and the trim bank that follow
 
 ## Wake-up
 
@@ -116,10 +123,10 @@ Frequency at `res` at the push bench's three supply points at each corner of the
 
 | Corner | f at 1.08 V (MHz) | f at 1.2 V (MHz) | f at 1.32 V (MHz) | Pushing (ppm/V) |
 |---|---|---|---|---|
-| typ | 2150.798 | 2150.815 | 2150.829 | 64.2 |
-| slow_hot | 2150.119 | 2150.137 | 2150.153 | 71.9 |
-| slow_cold | 2150.014 | 2150.028 | 2150.041 | 53.4 |
-| fast_hot | 2151.637 | 2151.658 | 2151.675 | 80.1 |
+| typ | 2150.795 | 2150.812 | 2150.826 | 64.1 |
+| slow_hot | 2150.116 | 2150.135 | 2150.150 | 72.2 |
+| slow_cold | 2150.011 | 2150.025 | 2150.038 | 53.3 |
+| fast_hot | 2151.634 | 2151.654 | 2151.671 | 80.0 |
 
 ## Spur
 
@@ -129,11 +136,11 @@ Phase sidebands of clk_out for 20 mV at 50 MHz on vdd, spur bench of the sign-of
 
 | Corner | Phase sideband +50 MHz (dBc) | Phase sideband -50 MHz (dBc) | Raw spectrum +50 MHz (dBc) | Raw spectrum -50 MHz (dBc) |
 |---|---|---|---|---|
-| typ | -57.22 | -57.21 | -57.80 | -56.91 |
-| slow_hot | -54.31 | -54.30 | -56.46 | -54.51 |
-| slow_cold | -51.14 | -51.13 | -54.73 | -55.00 |
-| fast_hot | -61.07 | -61.07 | -61.43 | -60.51 |
-| slow_cold, settled | -50.56 | -50.56 | -55.37 | -54.12 |
+| typ | -57.66 | -57.66 | -58.26 | -57.30 |
+| slow_hot | -54.21 | -54.20 | -56.47 | -54.49 |
+| slow_cold | -51.17 | -51.16 | -53.64 | -53.98 |
+| fast_hot | -61.53 | -61.53 | -61.58 | -60.62 |
+| slow_cold, settled | -50.53 | -50.53 | -55.37 | -54.10 |
 
 ## Phase noise
 
@@ -160,13 +167,13 @@ The core, the reference and the detector are drawn and signed off in their own c
 
 | Block | Verdict | Area (um2) | DRC | LVS | Extraction |
 |---|---|---|---|---|---|
-| falrin_core | PASS | 7114.6 | pass (no violation) | pass (16 devices and 6 ports match) | pass (439.1 fF and 5 resistors of wiring in build/signoff/falrin_core/netlists/falrin_core.spice) |
+| falrin_core | PASS | 7114.6 | pass (no violation) | pass (16 devices and 6 ports match) | pass (441 fF and 5 resistors of wiring in build/signoff/falrin_core/netlists/falrin_core.spice) |
 | falrin_ref | PASS | 9010.4 | pass (no violation) | pass (40 devices and 10 ports match) | pass (634.3 fF and 0 resistors of wiring in build/signoff/falrin_ref/netlists/falrin_ref.spice) |
 | falrin_det | PASS | 6014.1 | pass (no violation) | pass (35 devices and 7 ports match) | pass (202.4 fF and 0 resistors of wiring in build/signoff/falrin_det/netlists/falrin_det.spice) |
 
 | Block | Row | Netlist | typ | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| falrin_core | `core_margin` | layout | 3.989 | 3.865 | 4.158 | met |
+| falrin_core | `core_margin` | layout | 3.988 | 3.865 | 4.157 | met |
 | falrin_ref | `ref_stability` | layout | -7.685 | -7.946 | -7.145 | met |
 | falrin_det | `det_threshold` | layout | 156.0 | 145.0 | 151.3 | met |
 
