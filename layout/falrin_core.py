@@ -100,7 +100,12 @@ def tap(x, y, length):
 
 # draw the devices
 WIDTH = 82.0
-GAP_TIE = 0.3 + ROWS["m1"][2] * 0.51 + 9.0  # M1's row and 4.5 um either side, between the side taps
+# M1's row, centred, with a 1 um side tap 5.5 um left and 4.5 um right of it; the tie across
+# the gap below M1 fills the space between the side taps
+m1_w = 0.3 + ROWS["m1"][2] * 0.51
+m1_x = (WIDTH - m1_w) / 2
+side_taps = (m1_x - 5.5, m1_x + m1_w + 4.5)
+GAP_TIE = side_taps[1] - side_taps[0] - 1.0
 specs = [{"name": name, "pcell": "nmos",
           "params": {"w": f"{micron(w) * n:g}u", "l": l, "ng": str(n)}} for name, (w, l, n) in ROWS.items()]
 specs += [{"name": "cap", "pcell": "cmim", "params": {"w": CAP_UNIT, "l": CAP_UNIT}},
@@ -138,11 +143,10 @@ draw.rect(top, "Metal2", right_end, tail_bar_y[0], tail_centres[-2] + 0.3, tail_
 # place the cascode and M1 rows, centred over the tail, with taps at both sides
 print("falrin_core: cascode and M1")
 cascode_w = 0.3 + ROWS["cascode"][2] * 0.51
-m1_w = 0.3 + ROWS["m1"][2] * 0.51
 cascode_x, cascode_y = (WIDTH - cascode_w) / 2, tail_gate[3] + 2.4
 cascode_centres, _, cascode_gate = finger_row(
     "cascode", cascode_x, cascode_y, ("tail", "src"), [("tail", 0.3, 2.2), ("src", 2.8, 4.7)])
-m1_x, m1_y = (WIDTH - m1_w) / 2, cascode_gate[3] + 2.4
+m1_y = cascode_gate[3] + 2.4
 m1_centres, _, m1_gate = finger_row(
     "m1", m1_x, m1_y, ("src", "vdd"), [("src", 0.3, 2.2), ("vdd", 2.8, 4.7)])
 # place the diode's cascode at the left end of the cascode row and bring the diode's drain to it
@@ -155,7 +159,6 @@ draw.rect(top, "Metal4", dc_x, tail_y + 6.0, diode_x + 0.3, tail_y + 8.0)
 draw.rect(top, "Metal4", dc_x, tail_y + 6.0, dc_x + 1.3, cascode_y + 4.7)
 stack("Metal2", "Metal4", dc_x, cascode_y + 0.3, dc_x + 1.3, cascode_y + 4.7)
 
-side_taps = (m1_x - 5.5, m1_x + m1_w + 4.5)
 for x in side_taps:
     top.add(gdstk.Reference(library["ptap_side"], (x, cascode_y)))
     stack("Metal1", "Metal4", x + 0.2, cascode_y + 0.5, x + 0.8, cascode_y + 4.0)
